@@ -1,0 +1,99 @@
+"""`ut check`: the kit's own DRC and LVS on every built cell.
+DRC: each cell between two taps, and the abutment array (every cell beside every
+other, three rows mirrored to share rails, taps at the template pitch), in one run.
+LVS: each cell flattened with a tap beside it (the tap ties the cell's NWell and
+substrate, which a tapless cell leaves floating) against its hand-written CDL."""
+from pathlib import Path
+
+from .layouts import TAP, H, Composer, pair_sequence, split_at_pitch
+from .runners import kit_drc, kit_lvs, pmap
+from .tech import BUILD, cdl, known_cells
+
+STRUCT_GAP = 10.0  # um between test structures, beyond every rule's reach but LU
+
+
+def logic_cells():
+    return [c for c in known_cells() if c != TAP]
+
+
+def drc_layout(cells=None, path=BUILD / "drc" / "utpix_drc.gds", gds_dir=None):
+    """One layout: each cell between taps (bottom), the abutment array (top).
+    Returns (path, {structure name: y range}) to name the place of a violation."""
+    cells = cells or logic_cells()
+    comp = Composer("utpix_drc", **({"gds_dir": gds_dir} if gds_dir else {}))
+    where = {}
+    y = 0.0
+    for c in cells:
+        comp.row([TAP, c, TAP], 0.0, y)
+        where[f"{c} between taps"] = (y, y + H)
+        y += H + STRUCT_GAP
+    seq = split_at_pitch(comp, pair_sequence(cells))
+    comp.row(seq, 0.0, y)
+    comp.row(seq[::-1], 0.0, y + 2 * H, mirror=True)
+    comp.row(seq, 0.0, y + 2 * H)
+    where["abutment array"] = (y, y + 3 * H)
+    return comp.write(path), where
+
+
+def locate(v, where):
+    """Structure name of a violation from its first marker's y."""
+    import re
+    nums = [float(n) for n in re.findall(r"-?\d+\.?\d*", v.where)]
+    ys = nums[1::2] or [0.0]
+    for name, (y0, y1) in where.items():
+        if y0 - 1 <= ys[0] <= y1 + 1:
+            return name
+    return "?"
+
+
+def drc_all(cells=None):
+    path, where = drc_layout(cells)
+    vs = kit_drc(path, "utpix_drc", BUILD / "drc" / "run")
+    return [(v.rule, locate(v, where), v.where) for v in vs]
+
+
+PROBE = "ut_inv_1"  # beside a cell with no devices, which the kit's LVS cannot compare alone
+
+
+def lvs_pair(cell, out=BUILD / "lvs", gds_dir=None):
+    """Flat TAP+cell layout and its wrapper CDL; the CDL instantiates the hand CDLs.
+    A cell without devices gets an inverter after it: the match then proves that the
+    cell carries both rails through and shorts nothing."""
+    top = f"lvs_{cell}"
+    comp = Composer(top, **({"gds_dir": gds_dir} if gds_dir else {}))
+    names = [TAP, cell] + ([PROBE] if device_count(cell) == 0 else [])
+    comp.row(names)
+    gds = comp.write(Path(out) / cell / f"{top}.gds", flat=True)
+    insts, ports, text = [], set(), ""
+    for i, name in enumerate(dict.fromkeys(names)):
+        pins = cdl_pins(cdl(name), name)
+        text += cdl(name).read_text()
+        insts.append(f"X{i} {' '.join(pins)} {name}")
+        ports.update(pins)
+    text += f".SUBCKT {top} {' '.join(sorted(ports))}\n" + "\n".join(insts) + "\n.ENDS\n"
+    net = Path(out) / cell / f"{top}.cdl"
+    net.write_text(text)
+    return gds, net, top
+
+
+def cdl_pins(path, cell):
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if len(parts) > 1 and parts[0].upper() == ".SUBCKT" and parts[1] == cell:
+            return parts[2:]
+    raise ValueError(f"{path}: no .SUBCKT {cell}")
+
+
+def device_count(cell):
+    """Transistors in the hand-written CDL (M lines)."""
+    return sum(1 for line in cdl(cell).read_text().splitlines() if line[:1].upper() == "M")
+
+
+def lvs_one(cell, out=BUILD / "lvs", gds_dir=None):
+    gds, net, top = lvs_pair(cell, out, gds_dir)
+    return kit_lvs(gds, net, top, Path(out) / cell / "run")
+
+
+def lvs_all(cells=None):
+    cells = cells or logic_cells()
+    return dict(zip(cells, pmap(lvs_one, cells)))
