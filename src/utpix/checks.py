@@ -97,3 +97,21 @@ def lvs_one(cell, out=BUILD / "lvs", gds_dir=None):
 def lvs_all(cells=None):
     cells = cells or logic_cells()
     return dict(zip(cells, pmap(lvs_one, cells)))
+
+
+def pitch_layout(pitch_sites, filler="ut_inv_1", spans=2):
+    """A row of taps `pitch_sites` apart (origin to origin), filled with `filler`
+    (fill_1 makes up the remainder), for the latch-up sweep of the tap pitch."""
+    comp = Composer("utpix_pitch")
+    site = comp.width("ut_fill_1")
+    room = round((pitch_sites * site - comp.width(TAP)) / site)
+    per = round(comp.width(filler) / site)
+    span = [filler] * (room // per) + ["ut_fill_1"] * (room % per)
+    comp.row(([TAP] + span) * spans + [TAP])
+    return comp.write(BUILD / "pitch" / f"pitch_{pitch_sites}.gds")
+
+
+def drc_pitch(pitch_sites):
+    """Rules the kit DRC breaks on a tap row at this pitch."""
+    gds = pitch_layout(pitch_sites)
+    return {v.rule for v in kit_drc(gds, "utpix_pitch", gds.with_suffix(""))}

@@ -17,6 +17,22 @@ def _qa(a):
     return 0 if ok else 1
 
 
+def _check(a):
+    from .checks import drc_all, lvs_all
+    print("kit DRC: each cell between taps and the abutment array ...", flush=True)
+    vs = drc_all()
+    for rule, where, marker in vs:
+        print(f"  DRC {rule} in {where}: {marker}")
+    print(f"kit DRC: {len(vs)} violations")
+    print("kit LVS: each cell beside a tap against its hand CDL ...", flush=True)
+    res = lvs_all()
+    for cell, r in res.items():
+        print(f"  LVS {cell}: {'match' if r.match else 'MISMATCH (' + str(r.log) + ')'}")
+    bad = sum(not r.match for r in res.values())
+    print(f"kit LVS: {len(res) - bad} match, {bad} mismatch")
+    return 0 if not vs and not bad else 1
+
+
 def _report(a):
     from .report import write_cells_report
     print(f"wrote {write_cells_report()}")
@@ -30,6 +46,7 @@ def main(argv=None):
     b.add_argument("--all", action="store_true", help="every cell, in parallel")
     b.set_defaults(fn=_build)
     sub.add_parser("qa", help="template deck on every built cell").set_defaults(fn=_qa)
+    sub.add_parser("check", help="kit DRC and LVS on every built cell").set_defaults(fn=_check)
     sub.add_parser("report", help="write reports/cells.md").set_defaults(fn=_report)
     a = ap.parse_args(argv)
     try:

@@ -1,0 +1,3 @@
+// ut_tap: no logic (physical cell). Hand-written model.
+module ut_tap ();
+endmodule

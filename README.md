@@ -1,0 +1,49 @@
+# Utpix
+
+Utpix is a dense standard-cell library for the IHP SG13G2 open kit (1.2 V sg13_lv_nmos /
+sg13_lv_pmos), aimed at pixel-counter read-out, plus the tools that build and prove it.
+Cells sit on an 8-track row: SITE 0.48 x 3.36 um (the kit's rows are 3.78 um), VDD/VSS
+rails on Metal1, pins on Metal1 at track points, Metal2 and up left free, tapless cells
+and a TAP cell placed at a pitch derived from the latch-up rules. Every template number
+lives in `tech/template.yaml`; `reports/cells.md` compares each cell's area with the kit's.
+
+## Set up a fresh machine and run the main job
+
+    make setup     # Python venv in .venv with the `ut` command and its dependencies
+    make cells     # ut build --all, ut qa, ut check (kit DRC + LVS), ut report
+
+## Run the tests
+
+    make test
+
+## The `ut` command (in .venv/bin, or after `. .venv/bin/activate`)
+
+    ut build --all          # every cell into build/gds/CELL.gds (+ its CDL), in parallel
+    ut build inv_1          # one cell (ut_inv_1); an unknown name exits 2 and lists the cells
+    ut qa                   # the template deck decks/qa.lydrc on every built cell
+    ut check                # the kit's run_drc.py and run_lvs.py on every built cell
+    ut report               # reports/cells.md
+
+`ut check` runs the kit's DRC (all rules including LU.a/LU.b, no density) on each cell
+between two taps and on an abutment array (every cell beside every other, three rows
+mirrored to share rails, taps at the template pitch), and the kit's LVS (deep mode; its
+exit code is ignored and its verdict read) on each cell flattened beside a tap, which
+ties the tapless cell's NWell and substrate. A cell without transistors (fill, tap)
+is compared with an inverter beside it.
+
+## Layout of the tree
+
+- `tech/template.yaml`: site, tracks, rails, well edge, tap pitch, layer map, rule values.
+- `macros/`: one KLayout Ruby macro per cell family, `macros/lib/utpix.rb` the shared
+  drawing library. `klayout -zz -r macros/inv.rb -rd cell=ut_inv_1 -rd out=X.gds`.
+- `cells/CELL/`: the hand-written CDL and the sizing file the macro reads.
+- `decks/qa.lydrc`: the template deck. `views/verilog/`: the Verilog models.
+- `src/utpix/`: `ut` and the shared runners (KLayout batch, kit DRC, kit LVS).
+- `build/`: everything generated (git-ignored).
+
+## Tools and packages
+
+Uses the machine's KLayout, the kit under `$PDK_ROOT/ihp-sg13g2` (its run_drc.py and
+run_lvs.py run with `/opt/eda/bin/python`, or `$PYTHON_EXE`) and Icarus Verilog. All
+Python packages named by the project (klayout, numpy, scipy, pytest, liberty-parser,
+jinja2, matplotlib, plus pyyaml) are served by PyPI; none was replaced.
