@@ -33,6 +33,23 @@ def _check(a):
     return 0 if not vs and not bad else 1
 
 
+def _verify(a):
+    from .spice import corner
+    from .verify import verify, write_report
+    corner(a.corner)
+    print(f"verify at {a.corner}: extracting and simulating ...", flush=True)
+    results = verify(a.cells, a.all, a.corner)
+    for r in results:
+        line = f"{'PASS' if r.ok else 'FAIL'} {r.cell} {a.corner}: {r.vectors} vectors"
+        if r.worst_delay is not None:
+            line += f", worst delay {r.worst_delay * 1e12:.1f} ps"
+        print(line + ("" if r.ok else " | " + "; ".join(r.errors[:3])))
+    bad = sum(not r.ok for r in results)
+    print(f"verify: {len(results) - bad} passed, {bad} failed")
+    print(f"wrote {write_report()}")
+    return 0 if not bad else 1
+
+
 def _report(a):
     from .report import write_cells_report
     print(f"wrote {write_cells_report()}")
@@ -47,6 +64,11 @@ def main(argv=None):
     b.set_defaults(fn=_build)
     sub.add_parser("qa", help="template deck on every built cell").set_defaults(fn=_qa)
     sub.add_parser("check", help="kit DRC and LVS on every built cell").set_defaults(fn=_check)
+    v = sub.add_parser("verify", help="extracted netlists against the Verilog models")
+    v.add_argument("cells", nargs="*")
+    v.add_argument("--all", action="store_true")
+    v.add_argument("--corner", default="typ", help="typ, slow or fast")
+    v.set_defaults(fn=_verify)
     sub.add_parser("report", help="write reports/cells.md").set_defaults(fn=_report)
     a = ap.parse_args(argv)
     try:

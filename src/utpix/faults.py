@@ -77,3 +77,27 @@ def pin_off_track(cell="ut_inv_1", dx=0.2):
                 if pad.contains(s.dbbox().center()):
                     s.transform(db.DTrans(dx, 0))
     return _edit(_copy("pin_off_track"), cell, fn)
+
+
+def swap_labels(cell="ut_buf_2", a="A", b="X"):
+    """Exchange two pin labels: the layout's input becomes its output and back."""
+    def fn(ly, c):
+        for s in c.shapes(ly.layer(*layer("Metal1.text"))).each():
+            t = s.text
+            if t.string in (a, b):
+                t.string = b if t.string == a else a
+                s.text = t
+    return _edit(_copy(f"swap_{a}_{b}"), cell, fn)
+
+
+def cut_inner(cell="ut_buf_2"):
+    """Delete the gap-band Metal1 link that carries the inner node to the second stage."""
+    def fn(ly, c):
+        gy = template()["rows"]["gap_y"]
+        pins = db.Region(c.shapes(ly.layer(*layer("Metal1.pin"))))
+        for s in list(c.shapes(ly.layer(*layer("Metal1"))).each()):
+            b = s.dbox
+            if abs(b.center().y - gy) < 1e-6 and abs(b.height() - 0.16) < 1e-6 and \
+                    pins.interacting(db.Region(s.box)).is_empty():
+                s.delete()
+    return _edit(_copy("cut_inner"), cell, fn)

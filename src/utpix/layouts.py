@@ -41,9 +41,11 @@ class Composer:
             x += self.width(n)
         return x
 
-    def write(self, path, flat=False):
+    def write(self, path, flat=False, name=None):
         if flat:
             self.top.flatten(True)
+        if name:
+            self.top.name = name
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
         return path

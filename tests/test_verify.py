@@ -1,0 +1,66 @@
+"""ut verify: extracted netlists against the Verilog models, at typ and slow."""
+import itertools
+
+import pytest
+
+from utpix import faults
+from utpix.runners import pmap
+from utpix.spice import SpiceError, run
+from utpix.tech import BUILD, known_cells
+from utpix.verify import SWING, tour, verify_cell
+
+CORNERS = ("typ", "slow")
+
+
+@pytest.fixture(scope="module")
+def results(built):
+    jobs = list(itertools.product(known_cells(), CORNERS))
+    return dict(zip(jobs, pmap(lambda j: verify_cell(*j), jobs)))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", known_cells())
+def test_extracted_cell_matches_its_verilog_model(results, cell, corner):
+    r = results[(cell, corner)]
+    assert r.ok, r.errors
+    assert r.vectors >= 1
+
+
+def test_logic_outputs_reach_the_rails_within_swing(results):
+    from utpix.spice import corner as corner_of
+    for (cell, corner), r in results.items():
+        vdd = corner_of(corner)["vdd"]
+        if r.worst_high is not None:
+            assert r.worst_high >= (1 - SWING) * vdd, (cell, corner)
+        if r.worst_low is not None:
+            assert r.worst_low <= SWING * vdd, (cell, corner)
+
+
+def test_inverter_delay_is_measured_and_slow_is_slower(results):
+    typ, slow = results[("ut_inv_1", "typ")], results[("ut_inv_1", "slow")]
+    assert 5e-12 < typ.worst_delay < slow.worst_delay < 500e-12
+
+
+def test_decap_has_capacitance_and_fill_does_not_short(results):
+    assert results[("ut_decap_4", "typ")].cap > 3e-15
+    assert results[("ut_fill_4", "typ")].leakage < 1e-12
+
+
+@pytest.mark.parametrize("k", [1, 2, 3])
+def test_tour_walks_every_single_input_transition_once(k):
+    states = tour(k)
+    edges = list(zip(states, states[1:]))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in edges)
+    assert len(edges) == len(set(edges)) == k * 2 ** k
+
+
+@pytest.mark.parametrize("fault", [faults.swap_labels, faults.cut_inner])
+def test_verify_catches_fault(built, fault):
+    d = fault()
+    r = verify_cell("ut_buf_2", "typ", gds_dir=d, out=d / "verify")
+    assert not r.ok
+
+
+def test_ngspice_error_names_the_deck(tmp_path):
+    with pytest.raises(SpiceError, match="bad.sp"):
+        run(tmp_path / "bad.sp", "* bad\nX1 a b nosuchsubckt\n.tran 1p 1n\n.end\n")
