@@ -46,6 +46,25 @@ def test_decap_has_capacitance_and_fill_does_not_short(results):
     assert results[("ut_fill_4", "typ")].leakage < 1e-12
 
 
+@pytest.fixture(scope="module")
+def kpex_results(built):
+    cells = known_cells()
+    return dict(zip(cells, pmap(lambda c: verify_cell(c, "typ", engine="kpex"), cells)))
+
+
+@pytest.mark.parametrize("cell", known_cells())
+def test_kpex_extracted_cell_matches_its_verilog_model(kpex_results, cell):
+    r = kpex_results[cell]
+    assert r.ok, r.errors
+
+
+def test_kpex_and_magic_delays_agree_within_10_percent(results, kpex_results):
+    for cell, r in kpex_results.items():
+        m = results[(cell, "typ")]
+        if m.worst_delay is not None:
+            assert abs(r.worst_delay - m.worst_delay) < 0.1 * m.worst_delay, cell
+
+
 @pytest.mark.parametrize("k", [1, 2, 3])
 def test_tour_walks_every_single_input_transition_once(k):
     states = tour(k)

@@ -38,7 +38,7 @@ def _verify(a):
     from .verify import verify, write_report
     corner(a.corner)
     print(f"verify at {a.corner}: extracting and simulating ...", flush=True)
-    results = verify(a.cells, a.all, a.corner)
+    results = verify(a.cells, a.all, a.corner, a.pex)
     for r in results:
         line = f"{'PASS' if r.ok else 'FAIL'} {r.cell} {a.corner}: {r.vectors} vectors"
         if r.worst_delay is not None:
@@ -68,6 +68,7 @@ def main(argv=None):
     v.add_argument("cells", nargs="*")
     v.add_argument("--all", action="store_true")
     v.add_argument("--corner", default="typ", help="typ, slow or fast")
+    v.add_argument("--pex", default="magic", help="extraction engine: magic or kpex")
     v.set_defaults(fn=_verify)
     sub.add_parser("report", help="write reports/cells.md").set_defaults(fn=_report)
     a = ap.parse_args(argv)

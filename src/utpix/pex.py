@@ -1,15 +1,19 @@
-"""Parasitic extraction with Magic and the kit's magicrc: each cell flattened beside a
-tap (so its NWell and substrate are tied as in a row), GDS in, SPICE out in build/pex/
-with X-line sg13_lv devices and every parasitic capacitance, coupling included.
+"""Parasitic extraction of each cell flattened beside a tap (so its NWell and substrate
+are tied as in a row), GDS in, SPICE out with X-line sg13_lv devices and every parasitic
+capacitance, coupling included. Two engines: Magic with the kit's magicrc (default) and
+klayout-pex (kpex 2.5D, in its own Python 3.12 venv, .venv-kpex, made by `make setup`).
 The subckt carries the cell's name; its pin order is read back, never assumed."""
+import os
 import subprocess
 from pathlib import Path
 
 from .layouts import TAP, Composer
 from .runners import pmap
-from .tech import BUILD, UtError, pdk_root
+from .tech import BUILD, ROOT, UtError, pdk_root
 
 PEX = BUILD / "pex"
+ENGINES = ("magic", "kpex")
+KPEX = Path(os.environ.get("UTPIX_KPEX", ROOT / ".venv-kpex" / "bin" / "kpex"))
 
 SCRIPT = """gds read {gds}
 load {cell}
@@ -30,22 +34,38 @@ def pair_gds(cell, out_dir, gds_dir=None):
     return comp.write(out_dir / f"{cell}_pair.gds", flat=True, name=cell)
 
 
-def extract(cell, out_dir=PEX, gds_dir=None):
-    """Extract `cell`; returns the path of its SPICE netlist."""
+def extract(cell, out_dir=PEX, gds_dir=None, engine="magic"):
+    """Extract `cell` with `engine`; returns the path of its SPICE netlist."""
+    if engine not in ENGINES:
+        raise UtError(f"unknown extraction engine '{engine}'. Engines: {', '.join(ENGINES)}", code=2)
     d = Path(out_dir) / cell
     d.mkdir(parents=True, exist_ok=True)
     gds = pair_gds(cell, d, gds_dir)
     out = d / f"{cell}.spice"
     out.unlink(missing_ok=True)
+    (_magic if engine == "magic" else _kpex)(cell, gds, d, out)
+    if not out.exists():
+        raise UtError(f"{engine} extraction of {cell} wrote no netlist; see {d / (engine + '.log')}")
+    return out
+
+
+def _magic(cell, gds, d, out):
     tcl = d / "extract.tcl"
     tcl.write_text(SCRIPT.format(gds=gds, cell=cell, dir=d, out=out))
     rc = pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
                        capture_output=True, text=True, cwd=d)
     (d / "magic.log").write_text(p.stdout + p.stderr)
-    if not out.exists():
-        raise UtError(f"magic extraction of {cell} wrote no netlist; see {d / 'magic.log'}")
-    return out
+
+
+def _kpex(cell, gds, d, out):
+    if not KPEX.exists():
+        raise UtError(f"kpex not installed at {KPEX} (make setup installs it)")
+    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2")
+    p = subprocess.run([str(KPEX), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
+                        "--2.5D", "--threads", "1", "--out-dir", str(d / "kpex"), "-o", str(out)],
+                       capture_output=True, text=True, cwd=d, env=env)
+    (d / "kpex.log").write_text(p.stdout + p.stderr)
 
 
 def extract_all(cells):

@@ -9,8 +9,8 @@ lives in `tech/template.yaml`; `reports/cells.md` compares each cell's area with
 
 ## Set up a fresh machine and run the main job
 
-    make setup     # Python venv in .venv with the `ut` command and its dependencies
-    make cells     # ut build --all, ut qa, ut check (kit DRC + LVS), ut report
+    make setup     # venvs: .venv (the `ut` command) and .venv-kpex (klayout-pex, Python 3.12)
+    make cells     # ut build --all, qa, check (kit DRC + LVS), verify typ + slow, report
 
 ## Run the tests
 
@@ -22,6 +22,7 @@ lives in `tech/template.yaml`; `reports/cells.md` compares each cell's area with
     ut build inv_1          # one cell (ut_inv_1); an unknown name exits 2 and lists the cells
     ut qa                   # the template deck decks/qa.lydrc on every built cell
     ut check                # the kit's run_drc.py and run_lvs.py on every built cell
+    ut verify --all --corner typ [--pex magic|kpex]   # extracted cells vs Verilog models
     ut report               # reports/cells.md
 
 `ut check` runs the kit's DRC (all rules including LU.a/LU.b, no density) on each cell
@@ -30,6 +31,17 @@ mirrored to share rails, taps at the template pitch), and the kit's LVS (deep mo
 exit code is ignored and its verdict read) on each cell flattened beside a tap, which
 ties the tapless cell's NWell and substrate. A cell without transistors (fill, tap)
 is compared with an inverter beside it.
+
+`ut verify` extracts each cell beside a tap (Magic 8.3 with the kit's magicrc, or
+klayout-pex 2.5D) into build/verify/, drives every input state and every single-input
+transition through two ut_inv_1, loads each output with four ut_inv_1, and checks each
+settled output against the Verilog model simulated by Icarus and within 5 % of VDD of
+its rail (`reports/verify.md`). Corners are the kit's Liberty corners (tech/corners.yaml):
+typ mos_tt 1.20 V 25 C, slow mos_ss 1.08 V 125 C, fast mos_ff 1.32 V -40 C.
+Extraction is C-only (with coupling); Magic's extresist (R) is not used yet.
+
+klayout-pex needs Python 3.12: `make setup` makes `.venv-kpex` with the machine's
+Python 3.12 (pyenv's, or `python3.12`; set `PY312=` to another) and installs it there.
 
 ## Layout of the tree
 
