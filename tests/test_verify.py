@@ -73,6 +73,14 @@ def test_tour_walks_every_single_input_transition_once(k):
     assert len(edges) == len(set(edges)) == k * 2 ** k
 
 
+@pytest.mark.parametrize("k", [1, 2, 3])
+def test_multi_tour_walks_every_ordered_pair_of_states(k):
+    states = tour(k, multi=True)
+    edges = list(zip(states, states[1:]))
+    n = 2 ** k
+    assert len(edges) == len(set(edges)) == n * (n - 1)
+
+
 @pytest.mark.parametrize("fault", [faults.swap_labels, faults.cut_inner])
 def test_verify_catches_fault(built, fault):
     d = fault()

@@ -51,12 +51,18 @@ def ports(cell):
     return re.findall(r"input\s+(\w+)", text), re.findall(r"output\s+(\w+)", text)
 
 
-def tour(k):
+def tour(k, multi=False):
     """States (ints over k input bits) that walk every single-bit flip in both
-    directions once: an Euler circuit of the k-cube's directed edges."""
+    directions once: an Euler circuit of the k-cube's directed edges. With multi,
+    every ordered pair of distinct states instead (all single- and multi-input
+    transitions): an Euler circuit of the complete digraph on the 2^k states."""
     if k == 0:
         return [0]
-    unused = {v: [v ^ (1 << b) for b in range(k)] for v in range(1 << k)}
+    n = 1 << k
+    if multi:
+        unused = {v: [w for w in range(n) if w != v] for v in range(n)}
+    else:
+        unused = {v: [v ^ (1 << b) for b in range(k)] for v in range(n)}
     stack, out = [0], []
     while stack:
         v = stack[-1]
@@ -126,7 +132,7 @@ def logic_bench(cell, corner, netlist, inv, states, inputs, outputs, want):
         for o in outputs:
             meas.append(f".measure tran v_{i}_{o} FIND v({o}) AT={t0 + 0.95 * PERIOD:.4e}")
             if i and want[i][o] != want[i - 1][o]:
-                x = inputs[(s ^ states[i - 1]).bit_length() - 1]
+                x = inputs[(s ^ states[i - 1]).bit_length() - 1]  # highest flipped input
                 meas.append(f".measure tran d_{i}_{o} TRIG v({x}) VAL={half} TD={t0:.4e} CROSS=1 "
                             f"TARG v({o}) VAL={half} TD={t0:.4e} CROSS=1")
     includes = [netlist] + ([inv] if cell != DRIVER else [])
