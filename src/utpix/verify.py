@@ -1,7 +1,7 @@
 """`ut verify`: every cell's extracted netlist against its Verilog model.
 
-Logic cells: every input state and every single-input transition (an Euler tour of
-the input hypercube), inputs driven through two inverters on their own supply, each
+Logic cells: every input state and every transition between two states (up to
+MULTI_MAX inputs; beyond, every single-input transition), inputs driven through two inverters on their own supply, each
 output loaded with four of our inverters (FO4). Each settled output must equal the
 value Icarus computes from views/verilog/CELL.v and lie within SWING of its rail;
 tie cells (no inputs) within TIE_MV. Cells without ports (fill, tap, decap) get a
@@ -24,6 +24,7 @@ SWING = 0.05        # settled output within 5 % of VDD of its rail
 TIE_MV = 1.0        # tie outputs within 1 mV of their rail
 LEAK_MAX = 1e-9     # A: a cell without logic may leak at most this much (no short)
 PERIOD = 1e-9       # s per input state
+MULTI_MAX = 3      # up to 3 inputs: every multi-input transition too, not only single
 DRIVER = LOAD = "ut_inv_1"
 VERIFY = BUILD / "verify"
 
@@ -142,7 +143,7 @@ def logic_bench(cell, corner, netlist, inv, states, inputs, outputs, want):
 
 def verify_logic(cell, corner, netlist, inv, work):
     inputs, outputs = ports(cell)
-    states = tour(len(inputs))
+    states = tour(len(inputs), multi=len(inputs) <= MULTI_MAX)
     want = expected(cell, inputs, outputs, states, work)
     m = run(work / f"{cell}.sp", logic_bench(cell, corner, netlist, inv, states, inputs, outputs, want))
     r = Result(cell, corner["name"], vectors=len(states))
