@@ -38,7 +38,7 @@ def extract(cell, out_dir=PEX, gds_dir=None, engine="magic"):
     """Extract `cell` with `engine`; returns the path of its SPICE netlist."""
     if engine not in ENGINES:
         raise UtError(f"unknown extraction engine '{engine}'. Engines: {', '.join(ENGINES)}", code=2)
-    d = Path(out_dir) / cell
+    d = Path(out_dir).resolve() / cell
     d.mkdir(parents=True, exist_ok=True)
     gds = pair_gds(cell, d, gds_dir)
     out = d / f"{cell}.spice"

@@ -3,7 +3,7 @@ the area of the nearest kit cell (read from the kit's LEF)."""
 import re
 
 from .checks import device_count
-from .tech import ROOT, known_cells, pdk_root, sizing, template
+from .tech import ROOT, known_cells, pdk_root, pending_cells, sizing, template
 
 HEADER = """# Utpix cells
 
@@ -34,6 +34,9 @@ def cells_table():
         ka = f"{kit[k]:.2f}" if k else "-"
         ratio = f"{area / kit[k]:.2f}" if k else "-"
         text += f"| {c} | {s['sites']} | {w:.2f} | {area:.2f} | {device_count(c)} | {k or '(none in kit)'} | {ka} | {ratio} |\n"
+    pending = pending_cells()
+    if pending:
+        text += f"\nNot laid out yet (CDL and sizing only): {', '.join(pending)}.\n"
     return text
 
 

@@ -29,8 +29,22 @@ def layer(name):
     return tuple(template()["layers"][name])
 
 
-def known_cells():
+def _all_cells():
     return sorted(p.parent.name for p in CELLS.glob("*/sizing.yaml"))
+
+
+def has_layout(cell):
+    return (ROOT / "macros" / f"{sizing(cell)['family']}.rb").exists()
+
+
+def known_cells():
+    """Library cells: those whose family macro draws them."""
+    return [c for c in _all_cells() if has_layout(c)]
+
+
+def pending_cells():
+    """Cells with a CDL and sizing but no layout macro yet (listed, never built)."""
+    return [c for c in _all_cells() if not has_layout(c)]
 
 
 def sizing(cell):

@@ -197,8 +197,9 @@ def verify_cell(cell, corner_name, gds_dir=None, out=VERIFY, engine="magic"):
     """Extract `cell` (from gds_dir, or build/gds) into out/pex-ENGINE and verify it there.
     The driver and load inverters are the built ut_inv_1, extracted once per `out`."""
     corner = corner_of(corner_name)
-    work = Path(out) / engine / corner_name / cell
-    pex = Path(out) / f"pex-{engine}"
+    out = Path(out).resolve()
+    work = out / engine / corner_name / cell
+    pex = out / f"pex-{engine}"
     netlist = extract(cell, pex, gds_dir, engine)
     inv = driver(pex, engine)
     inputs, outputs = ports(cell)
