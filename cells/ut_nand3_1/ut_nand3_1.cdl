@@ -1,0 +1,11 @@
+* ut_nand3_1: Y = !(A & B & C). NMOS in series (A next to Y), PMOS in parallel,
+* Wn 0.74 / Wp 0.90, L 0.13. Hand-written.
+.SUBCKT ut_nand3_1 A B C Y VDD VSS
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+MN0 Y A n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN1 n1 B n2 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN2 n2 C VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MP1 Y B VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MP2 Y C VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+.ENDS
