@@ -2,6 +2,7 @@
 tap-pitch rows, TAP+cell pairs for LVS. All written into build/."""
 import klayout.db as db
 
+from .euler import circuit
 from .tech import GDS, template
 
 H = template()["site"]["height"]
@@ -54,15 +55,7 @@ class Composer:
 def pair_sequence(cells):
     """A sequence in which every ordered pair (a, b), a == b included, stands side by
     side at least once: an Euler circuit of the complete digraph with loops."""
-    out, stack = [], [cells[0]]
-    unused = {c: list(reversed(cells)) for c in cells}
-    while stack:
-        v = stack[-1]
-        if unused[v]:
-            stack.append(unused[v].pop())
-        else:
-            out.append(stack.pop())
-    return out[::-1]
+    return circuit({c: list(reversed(cells)) for c in cells}, cells[0])
 
 
 def split_at_pitch(comp, seq, pitch=PITCH):

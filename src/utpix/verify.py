@@ -14,6 +14,7 @@ import threading
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from .euler import circuit
 from .pex import ENGINES, extract, subckt_pins
 from .runners import pmap
 from .spice import corner as corner_of
@@ -64,14 +65,7 @@ def tour(k, multi=False):
         unused = {v: [w for w in range(n) if w != v] for v in range(n)}
     else:
         unused = {v: [v ^ (1 << b) for b in range(k)] for v in range(n)}
-    stack, out = [0], []
-    while stack:
-        v = stack[-1]
-        if unused[v]:
-            stack.append(unused[v].pop())
-        else:
-            out.append(stack.pop())
-    return out[::-1]
+    return circuit(unused, 0)
 
 
 def bits(state, inputs):
