@@ -55,6 +55,21 @@ def _report(a):
     print(f"wrote {write_cells_report()}")
 
 
+def _char(a):
+    from .char import char_verb
+    char_verb(a.cells, a.all, a.corner)
+
+
+def _lef(a):
+    from .lef import lef_verb
+    lef_verb()
+
+
+def _datasheet(a):
+    from .datasheet import datasheet_verb
+    datasheet_verb(a.cells, a.all)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="ut", description="Utpix standard-cell library tools")
     sub = ap.add_subparsers(dest="verb", required=True)
@@ -71,6 +86,16 @@ def main(argv=None):
     v.add_argument("--pex", default="magic", help="extraction engine: magic or kpex")
     v.set_defaults(fn=_verify)
     sub.add_parser("report", help="write reports/cells.md").set_defaults(fn=_report)
+    c = sub.add_parser("char", help="Liberty from extracted netlists into views/lib")
+    c.add_argument("cells", nargs="*")
+    c.add_argument("--all", action="store_true", help="every cell, in parallel")
+    c.add_argument("--corner", default="typ", help="typ, slow or fast")
+    c.set_defaults(fn=_char)
+    sub.add_parser("lef", help="views/lef/utpix.lef and utpix_tech.lef from build/gds").set_defaults(fn=_lef)
+    d = sub.add_parser("datasheet", help="reports/datasheets/CELL.md from views/lib and build/gds")
+    d.add_argument("cells", nargs="*")
+    d.add_argument("--all", action="store_true")
+    d.set_defaults(fn=_datasheet)
     a = ap.parse_args(argv)
     try:
         return a.fn(a) or 0

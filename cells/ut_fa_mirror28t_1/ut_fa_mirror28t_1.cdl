@@ -1,0 +1,39 @@
+* ut_fa_mirror28t_1: S = A ^ B ^ CI, CO = maj(A, B, CI). The classic 28-transistor
+* mirror adder (Weste & Harris; "M-CMOS" in Naseri & Timarchi), the static-CMOS reference.
+*   con = !CO: pull-down N1 (A) / N2 (B) in series, parallel with N3 (CI) over N4 (A) ||
+*   N5 (B); the pull-up is its mirror P1-P5.
+*   sn = !S: pull-down N6 (con) over N7 (A) || N8 (B) || N9 (CI), parallel with N10 (A) /
+*   N11 (B) / N12 (CI) in series; pull-up the mirror P6-P12.
+*   Output inverters N13/P13 (CO), N14/P14 (S).
+* Hand-written.
+.SUBCKT ut_fa_mirror28t_1 A B CI S CO VDD VSS
+*.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
+MN1 con A nc1 VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MN2 nc1 B VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MN3 con CI nc2 VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MN4 nc2 A VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MN5 nc2 B VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MP1 con A pc1 VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MP2 pc1 B VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MP3 con CI pc2 VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MP4 pc2 A VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MP5 pc2 B VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MN6 sn con ns1 VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MN7 ns1 A VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MN8 ns1 B VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MN9 ns1 CI VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MN10 sn A ns2 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN11 ns2 B ns3 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN12 ns3 CI VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP6 sn con ps1 VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MP7 ps1 A VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MP8 ps1 B VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MP9 ps1 CI VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MP10 sn A ps2 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP11 ps2 B ps3 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP12 ps3 CI VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MN13 CO con VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP13 CO con VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MN14 S sn VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP14 S sn VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS

@@ -24,6 +24,9 @@ lives in `tech/template.yaml`; `reports/cells.md` compares each cell's area with
     ut check                # the kit's run_drc.py and run_lvs.py on every built cell
     ut verify --all --corner typ [--pex magic|kpex]   # extracted cells vs Verilog models
     ut report               # reports/cells.md
+    ut char --all --corner typ   # Liberty: views/lib/typ/CELL.lib and views/lib/utpix_typ.lib
+    ut lef                  # views/lef/utpix.lef + utpix_tech.lef (SITE) from build/gds, LEF-vs-GDS check
+    ut datasheet --all      # reports/datasheets/CELL.md + CELL.png (beside the kit cell)
 
 `ut check` runs the kit's DRC (all rules including LU.a/LU.b, no density) on each cell
 between two taps and on an abutment array (every cell beside every other, three rows
@@ -42,6 +45,12 @@ Extraction is C-only (with coupling); Magic's extresist (R) is not used yet.
 
 klayout-pex needs Python 3.12: `make setup` makes `.venv-kpex` with the machine's
 Python 3.12 (pyenv's, or `python3.12`; set `PY312=` to another) and installs it there.
+
+`ut char` extracts each cell (Magic, beside a tap) and simulates every sensitised arc on
+a 7x7 grid of ideal input ramps (20-80 % slew 0.01, 0.025, 0.05, 0.1, 0.2, 0.45, 1 ns) and
+grounded loads (0.5, 1.5, 4, 8, 15, 30, 60 fF), with the kit's Liberty units, thresholds
+and operating conditions; method in src/utpix/char.py and in each Liberty header.
+`reports/char_benchmark.md` has its run time.
 
 ## Layout of the tree
 
