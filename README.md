@@ -57,6 +57,11 @@ and operating conditions; method in src/utpix/char.py and in each Liberty header
 - `tech/template.yaml`: site, tracks, rails, well edge, tap pitch, layer map, rule values.
 - `macros/`: one KLayout Ruby macro per cell family, `macros/lib/utpix.rb` the shared
   drawing library. `klayout -zz -r macros/inv.rb -rd cell=ut_inv_1 -rd out=X.gds`.
+  `macros/gen.rb` + `macros/lib/cellgen.rb`: cells placed from their CDL (diffusion-sharing
+  chains) and routed on Metal1/GatPoly by a negotiated-congestion router (ut_nand3_1,
+  ut_aoi21_1). What the 3.36 um Metal1-only row can and cannot route: `reports/layout_limits.md`.
+- Cells with a CDL and a Verilog model but no layout yet (the adder family) are listed at
+  the end of `reports/cells.md`; `ut build --all` and the checks cover the laid-out cells.
 - `cells/CELL/`: the hand-written CDL and the sizing file the macro reads.
 - `decks/qa.lydrc`: the template deck. `views/verilog/`: the Verilog models.
 - `src/utpix/`: `ut` and the shared runners (KLayout batch, kit DRC, kit LVS).
