@@ -71,6 +71,9 @@ def check_cell(cell, tap_cell)
   ties = act.not_interacting(gat)
   errs << "pSD below #{EY} away from a tie" unless (psd & dbox(0, -1, w, EY)).not_interacting(ties).is_empty?
   errs << "tie Activ in a tapless cell" if cell != tap_cell && !ties.is_empty?
+  ngates = (act & gat) - lay("NWell") - psd
+  keep = T["rows"]["ngate_keep"]
+  errs << "NMOS gate within #{keep} of the row bottom" unless (ngates & dbox(0, -1, w, keep)).is_empty?
   T["forbidden_layers"].each { |l| errs << "#{l} drawn" unless lay(l).is_empty? }
   # Pins: each label on a Metal1 pin shape covered by Metal1; signal pins on a track point.
   ln, dt = T["layers"]["Metal1.text"]

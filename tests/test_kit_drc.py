@@ -1,8 +1,9 @@
 """The kit's run_drc.py (all rules incl. LU.a/LU.b, no density) on every cell."""
 from utpix import faults
 from utpix.checks import drc_all, drc_layout, drc_pitch
+from utpix.layouts import H, Composer
 from utpix.runners import kit_drc, pmap
-from utpix.tech import template
+from utpix.tech import BUILD, template
 
 
 def test_zero_violations_between_taps_and_in_abutment_array(built):
@@ -24,3 +25,16 @@ def test_tap_pitch_is_within_latchup_reach(built):
     assert not ok & {"LU.a", "LU.b"}, ok
     assert "LU.a" in past            # 85 sites = 40.80 um: first pitch past the bound
     assert {"LU.a", "LU.b"} <= far
+
+
+def test_taps_of_rows_sharing_a_rail_must_stand_in_one_column(built):
+    """Aligned taps across a shared rail merge their ties; one site apart they break the
+    kit rules (why the platform places taps in columns)."""
+    def rows(shift):
+        comp = Composer(f"taps_{shift}")
+        comp.row(["ut_tap", "ut_inv_1", "ut_tap"])
+        comp.row(["ut_fill_1"] * shift + ["ut_tap", "ut_inv_1", "ut_tap"], 0.0, 2 * H, mirror=True)
+        return comp.write(BUILD / "taps" / f"taps_{shift}.gds")
+    aligned, shifted = pmap(lambda k: {v.rule for v in kit_drc(rows(k), f"taps_{k}", BUILD / "taps" / f"run_{k}")}, [0, 1])
+    assert aligned == set()
+    assert shifted & {"Act.b", "Cnt.b", "pSD.a", "pSD.b"}, shifted

@@ -16,6 +16,7 @@ def test_qa_passes_every_cell(built):
 @pytest.mark.parametrize("fault,message", [
     (faults.narrow_rail, "VSS rail not 0.3 wide"),
     (faults.pin_off_track, "pin A covers no track point"),
+    (faults.low_nmos, "NMOS gate within 0.33 of the row bottom"),
 ])
 def test_qa_catches_fault(built, fault, message):
     d = fault()

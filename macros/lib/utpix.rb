@@ -111,6 +111,7 @@ module Utpix
       @cell, @kind = cell, kind
       rows = T["rows"]
       @y0, @y1 = kind == :n ? [rows["nact_top"] - w, rows["nact_top"]] : [rows["pact_bot"], rows["pact_bot"] + w]
+      raise "NMOS Activ at #{@y0} below ngate_keep" if kind == :n && @y0 < rows["ngate_keep"] - 1e-6
       side = R["act_enc_cont"] + R["cont"] + R["cont_gate"]   # Activ edge to gate edge
       inner = R["cont_gate"] * 2 + R["cont"]                     # gate edge to gate edge
       @x0 = x0

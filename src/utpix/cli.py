@@ -70,6 +70,21 @@ def _datasheet(a):
     datasheet_verb(a.cells, a.all)
 
 
+def _size(a):
+    from .size.run import size_verb
+    return size_verb(a)
+
+
+def _platform(a):
+    from .platform import platform_verb
+    return platform_verb()
+
+
+def _block(a):
+    from .block import block_verb
+    return block_verb(a.name)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="ut", description="Utpix standard-cell library tools")
     sub = ap.add_subparsers(dest="verb", required=True)
@@ -96,6 +111,20 @@ def main(argv=None):
     d.add_argument("cells", nargs="*")
     d.add_argument("--all", action="store_true")
     d.set_defaults(fn=_datasheet)
+    sub.add_parser("platform", help="the flow platform into build/platform").set_defaults(fn=_platform)
+    bl = sub.add_parser("block", help="a block of blocks/NAME through the platform: PnR, kit DRC/LVS, STA")
+    bl.add_argument("name")
+    bl.set_defaults(fn=_block)
+    z = sub.add_parser("size", help="PSO transistor sizing on the extracted cell (min PDP)")
+    z.add_argument("cell")
+    z.add_argument("--pso", action="store_true", help="particle-swarm optimisation (the paper's method)")
+    z.add_argument("--corner", default="typ", help="typ, slow or fast")
+    z.add_argument("--particles", type=int, default=20)
+    z.add_argument("--iters", type=int, default=20)
+    z.add_argument("--seed", type=int, default=0)
+    z.add_argument("--write", action="store_true", help="write the widths into cells/CELL/sizing.yaml")
+    z.add_argument("--report-dir", help="folder for CELL.md and CELL.png (default reports/sizing)")
+    z.set_defaults(fn=_size)
     a = ap.parse_args(argv)
     try:
         return a.fn(a) or 0

@@ -101,3 +101,13 @@ def cut_inner(cell="ut_buf_2"):
                     pins.interacting(db.Region(s.box)).is_empty():
                 s.delete()
     return _edit(_copy("cut_inner"), cell, fn)
+
+
+def low_nmos(cell="ut_inv_1", y0=0.25):
+    """Extend the NMOS Activ down to y0, closer to the row bottom than ngate_keep."""
+    def fn(ly, c):
+        for s in c.shapes(ly.layer(*layer("Activ"))).each():
+            b = s.dbox
+            if b.top < template()["well"]["edge_y"]:
+                s.box = db.DBox(b.left, y0, b.right, b.top)
+    return _edit(_copy("low_nmos"), cell, fn)

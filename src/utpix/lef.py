@@ -5,8 +5,9 @@ LEF-vs-GDS check that reads a LEF file back and compares it with the GDS layers.
 Per macro: CLASS from the cell's family (CORE WELLTAP for the tap, CORE SPACER for fills
 and decaps - as the kit's sg13g2_decap_* - CORE TIEHIGH/TIELOW for tie cells, CORE
 otherwise), FOREIGN and ORIGIN 0 0, SIZE = prBoundary, SITE utpix_site, SYMMETRY X Y.
-Signal pins: their Metal1 pin shapes (8/2) named by the labels (8/25) inside them,
-direction from the Verilog model. VDD/VSS: USE POWER/GROUND, SHAPE ABUTMENT, port = the
+Signal pins: all the Metal1 connected to their pin shapes (8/2, named by the labels
+8/25 inside them): a router takes OBS as foreign metal, so a port cut to the pin shape
+alone leaves its own strips as obstructions around it. Direction from the Verilog model. VDD/VSS: USE POWER/GROUND, SHAPE ABUTMENT, port = the
 Metal1 rail (the rail band around the row edge, half of it outside the cell as drawn).
 OBS: every other Metal1, cut into rectangles."""
 import re
@@ -99,6 +100,9 @@ def geometry(cell, gds_dir=GDS):
         if n in pins:
             band = db.Region(db.Box(box.left, y - half, box.right, y + half))
             pins[n] = ((m1 & band) | pins[n]).merged()
+    for n in pins:
+        if n not in POWER:
+            pins[n] = m1.interacting(pins[n]).merged()
     inputs, outputs = ports(cell)
     want = set(inputs + outputs) | set(POWER)
     if set(pins) != want:
@@ -242,7 +246,7 @@ def _shape_region(shapes):
 def check_lef(lef_path, gds_dir=GDS, cells=None):
     """Errors of a LEF against the GDS: every known cell a macro; SIZE = prBoundary; each
     pin on Metal1 only, over its label, covering every pin shape (8/2) of its net, signal
-    pins within those shapes; direction as the model; OBS on Metal1 and off the pins;
+    pins within the Metal1 connected to those shapes; direction as the model; OBS on Metal1 and off the pins;
     every Metal1 shape in a pin or OBS."""
     macros = parse_lef(Path(lef_path).read_text())
     cells = cells or known_cells()
@@ -288,8 +292,8 @@ def check_lef(lef_path, gds_dir=GDS, cells=None):
                 errors.append(f"{c}.{n}: no labelled pin shape in the GDS")
             elif not (mine - r).is_empty():
                 errors.append(f"{c}.{n}: GDS pin shape {(mine - r).bbox()} not covered by the port")
-            if n not in POWER and not (r - mine).is_empty():
-                errors.append(f"{c}.{n}: port {(r - mine).bbox()} outside the GDS pin shapes")
+            if n not in POWER and not (r - m1.interacting(mine)).is_empty():
+                errors.append(f"{c}.{n}: port {(r - m1.interacting(mine)).bbox()} off the Metal1 of its pin shapes")
             if not any(r.interacting(db.Region(db.Box(pt, pt).enlarged(1, 1))).count() for t, pt in labels if t == n):
                 errors.append(f"{c}.{n}: port not over its label")
             exp_dir = "INPUT" if n in inputs else "OUTPUT" if n in outputs else "INOUT"

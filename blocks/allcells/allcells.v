@@ -1,0 +1,30 @@
+// allcells: every Utpix cell that has a layout, at least once, in one routed block.
+// Structural instances (kept as written) plus a little behavioural logic that Yosys/ABC
+// maps onto the library. Constant inputs become ut_tiehi/ut_tielo (Yosys hilomap).
+// ut_tap and ut_fill_* are placed by the flow; ut_decap_4 is not used (see README).
+module allcells (
+  input  a, b, c, d, e,
+  output y_inv, y_buf, y_nand, y_nor, y_aoi, y_beh1, y_beh2, y_hi, y_lo
+);
+  wire n1, n2, n4, nb2, nand2, nand3, nor2;
+
+  ut_inv_1   u_inv1  (.A(a),   .Y(n1));
+  ut_inv_2   u_inv2  (.A(n1),  .Y(n2));
+  ut_inv_4   u_inv4  (.A(n2),  .Y(n4));
+  assign y_inv = n4;
+  ut_buf_2   u_buf2  (.A(b),   .X(nb2));
+  ut_buf_4   u_buf4  (.A(nb2), .X(y_buf));
+  ut_nand2_1 u_nand2 (.A(c),   .B(d),     .Y(nand2));
+  ut_nand3_1 u_nand3 (.A(nand2), .B(e),   .C(1'b1), .Y(nand3));
+  assign y_nand = nand3;
+  ut_nor2_1  u_nor2  (.A(a),   .B(1'b0),  .Y(nor2));
+  assign y_nor = nor2;
+  ut_aoi21_1 u_aoi   (.A1(nor2), .A2(b), .B1(nand3), .Y(y_aoi));
+
+  // Behavioural: mapped by ABC onto the Liberty.
+  assign y_beh1 = (a & b) | ~(c & d & e);
+  assign y_beh2 = ~(a | e) ^ d;
+  // Constant outputs: tie cells.
+  assign y_hi = 1'b1;
+  assign y_lo = 1'b0;
+endmodule

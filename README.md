@@ -52,6 +52,43 @@ grounded loads (0.5, 1.5, 4, 8, 15, 30, 60 fF), with the kit's Liberty units, th
 and operating conditions; method in src/utpix/char.py and in each Liberty header.
 `reports/char_benchmark.md` has its run time.
 
+## Transistor sizing (`ut size`)
+
+    ut size aoi21_1 --pso --corner typ [--particles 20 --iters 20 --seed 0] [--write]
+
+The paper's method (Naseri and Timarchi, Section IV-B): a seeded, bounded particle swarm
+(`src/utpix/size/pso.py`, Eq. 7) over the widths of a laid-out cell's sizing file (wn/wp;
+the sizing file's widths and all-W_min are particles 1 and 2). A particle's cost is the PDP
+measured on the extracted cell rebuilt with its widths: family macro with a temporary
+sizing file, template deck and kit DRC, Magic extraction, then ngspice over every input
+transition (outputs checked against the Verilog model), worst 50 %-50 % delay times
+average power, FO4 of ut_inv_1, cell power as in the paper's Fig. 8(b)/(c). Widths that
+do not fit the row or break the macro or DRC cost infinity. Evaluations run in parallel
+and are cached by width vector under build/size/. Writes reports/sizing/CELL.md (+ .png)
+with the Table II points; the sizing file changes only with `--write` (its hand CDL then
+needs the same widths). Cells without a layout (the adder family) exit 2.
+`src/utpix/size/pdp.py` re-derives the paper's XOR PDP (Eq. 1-5; `reports/pdp_xor.png`).
+
+## Flow platform and routed blocks (`ut platform`, `ut block`)
+
+    ut platform             # build/platform from the committed views, cells/ and flow/
+    ut block allcells       # blocks/allcells: Yosys, OpenROAD, merge, kit DRC + LVS, OpenSTA
+
+`ut platform` (src/utpix/platform.py) generates the platform into build/platform: the
+kit's sg13g2_tech.lef, views/lef/utpix_tech.lef and a routing copy of views/lef/utpix.lef
+(each signal pin's PORT holds all of its own Metal1; `ut lef` leaves the part outside
+the 8/2 pin shape in OBS, which the router takes as foreign metal), the typ Liberty, our
+cell GDS, the hand CDLs, and Tcl rendered from flow/platform/*.j2 with the template's
+numbers: tracks (Metal1 0.42 from 0.21, Metal2 0.48 from 0), Metal1 followpins at the
+rail width 0.30 and Metal4 straps, ut_tap columns every tap.pitch_sites sites (at both row
+ends too), fill ut_fill_4/2/1 only, tie cells ut_tiehi/ut_tielo, dont_use tap/fill/decap.
+It runs the LEF-vs-GDS check first and stops on any error. `ut block NAME` then runs
+flow/synth.tcl (Yosys, ABC on the Liberty; no flip-flop yet), flow/pnr.tcl (OpenROAD),
+flow/merge.py (KLayout: routed DEF + cell GDS, the kit's layer map) and the kit's
+run_drc.py (no density) and run_lvs.py (deep, on the flattened block against OpenROAD's
+write_cdl + the hand cell CDLs), and flow/sta.tcl (OpenSTA with RCX parasitics). Results
+in build/blocks/NAME/, a summary in reports/NAME.md; tests/test_allcells.py runs it.
+
 ## Layout of the tree
 
 - `tech/template.yaml`: site, tracks, rails, well edge, tap pitch, layer map, rule values.
@@ -63,6 +100,7 @@ and operating conditions; method in src/utpix/char.py and in each Liberty header
 - Cells with a CDL and a Verilog model but no layout yet (the adder family) are listed at
   the end of `reports/cells.md`; `ut build --all` and the checks cover the laid-out cells.
 - `cells/CELL/`: the hand-written CDL and the sizing file the macro reads.
+- `flow/`: the platform templates and the flow scripts; `blocks/NAME/`: routed test blocks.
 - `decks/qa.lydrc`: the template deck. `views/verilog/`: the Verilog models.
 - `src/utpix/`: `ut` and the shared runners (KLayout batch, kit DRC, kit LVS).
 - `build/`: everything generated (git-ignored).
