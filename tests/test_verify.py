@@ -65,6 +65,26 @@ def test_kpex_and_magic_delays_agree_within_10_percent(results, kpex_results):
             assert abs(r.worst_delay - m.worst_delay) < 0.1 * m.worst_delay, cell
 
 
+@pytest.fixture(scope="module")
+def rc_results(built):
+    cells = known_cells()
+    return dict(zip(cells, pmap(lambda c: verify_cell(c, "typ", engine="magic-rc"), cells)))
+
+
+@pytest.mark.parametrize("cell", known_cells())
+def test_rc_extracted_cell_matches_its_verilog_model(rc_results, cell):
+    assert rc_results[cell].ok, rc_results[cell].errors
+
+
+def test_rc_and_c_extraction_delays_agree_within_15_percent(results, rc_results):
+    """Wire resistance inside a cell costs a few ps (extresist also regroups the
+    capacitance, so a delay may move either way by a fraction of a ps)."""
+    for cell, r in rc_results.items():
+        c = results[(cell, "typ")]
+        if c.worst_delay is not None:
+            assert abs(r.worst_delay - c.worst_delay) < 0.15 * c.worst_delay, cell
+
+
 @pytest.mark.parametrize("k", [1, 2, 3])
 def test_tour_walks_every_single_input_transition_once(k):
     states = tour(k)

@@ -98,7 +98,7 @@ def main(argv=None):
     v.add_argument("cells", nargs="*")
     v.add_argument("--all", action="store_true")
     v.add_argument("--corner", default="typ", help="typ, slow or fast")
-    v.add_argument("--pex", default="magic", help="extraction engine: magic or kpex")
+    v.add_argument("--pex", default="magic", help="extraction engine: magic, magic-rc or kpex")
     v.set_defaults(fn=_verify)
     sub.add_parser("report", help="write reports/cells.md").set_defaults(fn=_report)
     c = sub.add_parser("char", help="Liberty from extracted netlists into views/lib")

@@ -1,7 +1,8 @@
 """Parasitic extraction of each cell flattened beside a tap (so its NWell and substrate
 are tied as in a row), GDS in, SPICE out with X-line sg13_lv devices and every parasitic
-capacitance, coupling included. Two engines: Magic with the kit's magicrc (default) and
-klayout-pex (kpex 2.5D, in its own Python 3.12 venv, .venv-kpex, made by `make setup`).
+capacitance, coupling included. Three engines: Magic with the kit's magicrc (default, C),
+Magic with extresist (magic-rc: R and C) and klayout-pex (kpex 2.5D, C, in its own
+Python 3.12 venv, .venv-kpex, made by `make setup`).
 The subckt carries the cell's name; its pin order is read back, never assumed."""
 import os
 import subprocess
@@ -12,19 +13,21 @@ from .runners import pmap
 from .tech import BUILD, ROOT, UtError, pdk_root
 
 PEX = BUILD / "pex"
-ENGINES = ("magic", "kpex")
+ENGINES = ("magic", "magic-rc", "kpex")
 KPEX = Path(os.environ.get("UTPIX_KPEX", ROOT / ".venv-kpex" / "bin" / "kpex"))
 
 SCRIPT = """gds read {gds}
 load {cell}
 select top cell
 extract path {dir}
-extract all
-ext2spice lvs
+{resist_pre}extract all
+{resist}ext2spice lvs
 ext2spice cthresh 0
 ext2spice -p {dir} -o {out}
 quit -noprompt
 """
+RESIST_PRE = "extract do resistance\n"
+RESIST = "ext2sim labels on\next2sim -p {dir}\nextresist tolerance 10\nextresist all\next2spice extresist on\n"
 
 
 def pair_gds(cell, out_dir, gds_dir=None):
@@ -43,15 +46,19 @@ def extract(cell, out_dir=PEX, gds_dir=None, engine="magic"):
     gds = pair_gds(cell, d, gds_dir)
     out = d / f"{cell}.spice"
     out.unlink(missing_ok=True)
-    (_magic if engine == "magic" else _kpex)(cell, gds, d, out)
+    if engine == "kpex":
+        _kpex(cell, gds, d, out)
+    else:
+        _magic(cell, gds, d, out, rc=engine == "magic-rc")
     if not out.exists():
-        raise UtError(f"{engine} extraction of {cell} wrote no netlist; see {d / (engine + '.log')}")
+        raise UtError(f"{engine} extraction of {cell} wrote no netlist; see {d / ('kpex.log' if engine == 'kpex' else 'magic.log')}")
     return out
 
 
-def _magic(cell, gds, d, out):
+def _magic(cell, gds, d, out, rc=False):
     tcl = d / "extract.tcl"
-    tcl.write_text(SCRIPT.format(gds=gds, cell=cell, dir=d, out=out))
+    tcl.write_text(SCRIPT.format(gds=gds, cell=cell, dir=d, out=out, resist_pre=RESIST_PRE if rc else "",
+                                 resist=RESIST.format(dir=d) if rc else ""))
     rc = pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
                        capture_output=True, text=True, cwd=d)

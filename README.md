@@ -22,7 +22,7 @@ lives in `tech/template.yaml`; `reports/cells.md` compares each cell's area with
     ut build inv_1          # one cell (ut_inv_1); an unknown name exits 2 and lists the cells
     ut qa                   # the template deck decks/qa.lydrc on every built cell
     ut check                # the kit's run_drc.py and run_lvs.py on every built cell
-    ut verify --all --corner typ [--pex magic|kpex]   # extracted cells vs Verilog models
+    ut verify --all --corner typ [--pex magic|magic-rc|kpex]   # extracted cells vs Verilog models
     ut report               # reports/cells.md
     ut char --all --corner typ   # Liberty: views/lib/typ/CELL.lib and views/lib/utpix_typ.lib
     ut lef                  # views/lef/utpix.lef + utpix_tech.lef (SITE) from build/gds, LEF-vs-GDS check
@@ -41,7 +41,8 @@ transition through two ut_inv_1, loads each output with four ut_inv_1, and check
 settled output against the Verilog model simulated by Icarus and within 5 % of VDD of
 its rail (`reports/verify.md`). Corners are the kit's Liberty corners (tech/corners.yaml):
 typ mos_tt 1.20 V 25 C, slow mos_ss 1.08 V 125 C, fast mos_ff 1.32 V -40 C.
-Extraction is C-only (with coupling); Magic's extresist (R) is not used yet.
+`--pex magic` extracts C (with coupling); `--pex magic-rc` adds Magic's extresist
+(R and C; a few ps more delay per cell); `--pex kpex` is klayout-pex 2.5D (C).
 
 klayout-pex needs Python 3.12: `make setup` makes `.venv-kpex` with the machine's
 Python 3.12 (pyenv's, or `python3.12`; set `PY312=` to another) and installs it there.
