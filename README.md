@@ -69,6 +69,7 @@ and are cached by width vector under build/size/. Writes reports/sizing/CELL.md 
 with the Table II points; the sizing file changes only with `--write` (its hand CDL then
 needs the same widths). Cells without a layout (the adder family) exit 2.
 `src/utpix/size/pdp.py` re-derives the paper's XOR PDP (Eq. 1-5; `reports/pdp_xor.png`).
+Run time: `reports/sizing/benchmark.md` (a 20 x 5 run is 5-10 min on 8 CPUs).
 
 ## Flow platform and routed blocks (`ut platform`, `ut block`)
 
