@@ -46,43 +46,31 @@ def test_decap_has_capacitance_and_fill_does_not_short(results):
     assert results[("ut_fill_4", "typ")].leakage < 1e-12
 
 
+# The other extraction engines at typ, and how far their worst delay may stray from
+# Magic's C-only figure: kpex is a different field solver; extresist adds the wires' R
+# (a few ps) and regroups the capacitance.
+OTHER_ENGINES = {"kpex": 0.10, "magic-rc": 0.15}
+
+
 @pytest.fixture(scope="module")
-def kpex_results(built):
-    cells = known_cells()
-    return dict(zip(cells, pmap(lambda c: verify_cell(c, "typ", engine="kpex"), cells)))
+def engine_results(built):
+    jobs = list(itertools.product(OTHER_ENGINES, known_cells()))
+    return dict(zip(jobs, pmap(lambda j: verify_cell(j[1], "typ", engine=j[0]), jobs)))
 
 
 @pytest.mark.parametrize("cell", known_cells())
-def test_kpex_extracted_cell_matches_its_verilog_model(kpex_results, cell):
-    r = kpex_results[cell]
+@pytest.mark.parametrize("engine", OTHER_ENGINES)
+def test_other_extraction_matches_the_verilog_model(engine_results, engine, cell):
+    r = engine_results[(engine, cell)]
     assert r.ok, r.errors
 
 
-def test_kpex_and_magic_delays_agree_within_10_percent(results, kpex_results):
-    for cell, r in kpex_results.items():
-        m = results[(cell, "typ")]
+@pytest.mark.parametrize("engine", OTHER_ENGINES)
+def test_other_extraction_delays_agree_with_magic(results, engine_results, engine):
+    for cell in known_cells():
+        m, r = results[(cell, "typ")], engine_results[(engine, cell)]
         if m.worst_delay is not None:
-            assert abs(r.worst_delay - m.worst_delay) < 0.1 * m.worst_delay, cell
-
-
-@pytest.fixture(scope="module")
-def rc_results(built):
-    cells = known_cells()
-    return dict(zip(cells, pmap(lambda c: verify_cell(c, "typ", engine="magic-rc"), cells)))
-
-
-@pytest.mark.parametrize("cell", known_cells())
-def test_rc_extracted_cell_matches_its_verilog_model(rc_results, cell):
-    assert rc_results[cell].ok, rc_results[cell].errors
-
-
-def test_rc_and_c_extraction_delays_agree_within_15_percent(results, rc_results):
-    """Wire resistance inside a cell costs a few ps (extresist also regroups the
-    capacitance, so a delay may move either way by a fraction of a ps)."""
-    for cell, r in rc_results.items():
-        c = results[(cell, "typ")]
-        if c.worst_delay is not None:
-            assert abs(r.worst_delay - c.worst_delay) < 0.15 * c.worst_delay, cell
+            assert abs(r.worst_delay - m.worst_delay) < OTHER_ENGINES[engine] * m.worst_delay, cell
 
 
 @pytest.mark.parametrize("k", [1, 2, 3])

@@ -85,32 +85,29 @@ def _block(a):
     return block_verb(a.name)
 
 
+def cells_verb(sub, name, help, fn, corner=False):
+    """A verb over CELL... or --all (and --corner)."""
+    p = sub.add_parser(name, help=help)
+    p.add_argument("cells", nargs="*")
+    p.add_argument("--all", action="store_true", help="every cell, in parallel")
+    if corner:
+        p.add_argument("--corner", default="typ", help="typ, slow or fast")
+    p.set_defaults(fn=fn)
+    return p
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="ut", description="Utpix standard-cell library tools")
     sub = ap.add_subparsers(dest="verb", required=True)
-    b = sub.add_parser("build", help="build cell layouts into build/gds")
-    b.add_argument("cells", nargs="*")
-    b.add_argument("--all", action="store_true", help="every cell, in parallel")
-    b.set_defaults(fn=_build)
+    cells_verb(sub, "build", "build cell layouts into build/gds", _build)
     sub.add_parser("qa", help="template deck on every built cell").set_defaults(fn=_qa)
     sub.add_parser("check", help="kit DRC and LVS on every built cell").set_defaults(fn=_check)
-    v = sub.add_parser("verify", help="extracted netlists against the Verilog models")
-    v.add_argument("cells", nargs="*")
-    v.add_argument("--all", action="store_true")
-    v.add_argument("--corner", default="typ", help="typ, slow or fast")
+    v = cells_verb(sub, "verify", "extracted netlists against the Verilog models", _verify, corner=True)
     v.add_argument("--pex", default="magic", help="extraction engine: magic, magic-rc or kpex")
-    v.set_defaults(fn=_verify)
     sub.add_parser("report", help="write reports/cells.md").set_defaults(fn=_report)
-    c = sub.add_parser("char", help="Liberty from extracted netlists into views/lib")
-    c.add_argument("cells", nargs="*")
-    c.add_argument("--all", action="store_true", help="every cell, in parallel")
-    c.add_argument("--corner", default="typ", help="typ, slow or fast")
-    c.set_defaults(fn=_char)
+    cells_verb(sub, "char", "Liberty from extracted netlists into views/lib", _char, corner=True)
     sub.add_parser("lef", help="views/lef/utpix.lef and utpix_tech.lef from build/gds").set_defaults(fn=_lef)
-    d = sub.add_parser("datasheet", help="reports/datasheets/CELL.md from views/lib and build/gds")
-    d.add_argument("cells", nargs="*")
-    d.add_argument("--all", action="store_true")
-    d.set_defaults(fn=_datasheet)
+    cells_verb(sub, "datasheet", "reports/datasheets/CELL.md from views/lib and build/gds", _datasheet)
     sub.add_parser("platform", help="the flow platform into build/platform").set_defaults(fn=_platform)
     bl = sub.add_parser("block", help="a block of blocks/NAME through the platform: PnR, kit DRC/LVS, STA")
     bl.add_argument("name")
