@@ -2,7 +2,8 @@
 # each gate slot, NMOS and PMOS rows) routed on Metal1 and GatPoly by a small maze router.
 #
 # Slots sit 0.255 apart: even slots are contact columns, odd slots gate lines. Metal1
-# runs vertically on even slots and horizontally on fixed levels:
+# runs on every slot, vertically between levels and horizontally along them (two nets
+# never one slot apart on a level), the levels being:
 #   nj 1.05 (over the NMOS Activ, above its contacts)   gp 1.47 (the gap band)
 #   pj 1.89 (over the PMOS Activ, below its contacts)   tp 2.95 (above the PMOS Activ)
 # and the contact zones nz/pz of each column. With `nmode: bt` (NMOS Activ 0.49-0.51
