@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from utpix.checks import cdl_pins
+from utpix.netlist import subckt_pins
 from utpix.report import cells_table
 from utpix.tech import ROOT, cdl, known_cells
 
@@ -14,7 +14,7 @@ def test_verilog_model_compiles_with_the_cdl_signal_pins(cell):
     p = subprocess.run(["iverilog", "-o", "/dev/null", str(v)], capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     ports = re.findall(r"(?:input|output)\s+(\w+)", v.read_text())
-    assert sorted(ports) == sorted(set(cdl_pins(cdl(cell), cell)) - {"VDD", "VSS"})
+    assert sorted(ports) == sorted(set(subckt_pins(cdl(cell), cell)) - {"VDD", "VSS"})
 
 
 def test_cells_report_is_current():

@@ -5,6 +5,7 @@ LVS: each cell flattened with a tap beside it (the tap ties the cell's NWell and
 substrate, which a tapless cell leaves floating) against its hand-written CDL."""
 from pathlib import Path
 
+from .netlist import subckt_pins
 from .layouts import TAP, H, Composer, pair_sequence, split_at_pitch
 from .runners import kit_drc, kit_lvs, pmap
 from .tech import BUILD, cdl, known_cells
@@ -66,7 +67,7 @@ def lvs_pair(cell, out=BUILD / "lvs", gds_dir=None):
     gds = comp.write(Path(out) / cell / f"{top}.gds", flat=True)
     insts, ports, text = [], set(), ""
     for i, name in enumerate(dict.fromkeys(names)):
-        pins = cdl_pins(cdl(name), name)
+        pins = subckt_pins(cdl(name), name)
         text += cdl(name).read_text()
         insts.append(f"X{i} {' '.join(pins)} {name}")
         ports.update(pins)
@@ -74,14 +75,6 @@ def lvs_pair(cell, out=BUILD / "lvs", gds_dir=None):
     net = Path(out) / cell / f"{top}.cdl"
     net.write_text(text)
     return gds, net, top
-
-
-def cdl_pins(path, cell):
-    for line in Path(path).read_text().splitlines():
-        parts = line.split()
-        if len(parts) > 1 and parts[0].upper() == ".SUBCKT" and parts[1] == cell:
-            return parts[2:]
-    raise ValueError(f"{path}: no .SUBCKT {cell}")
 
 
 def device_count(cell):

@@ -41,3 +41,12 @@ def cdl_to_spice(cdl_path, out_path):
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(cdl_to_spice_text(cdl_path.read_text(), cdl_path))
     return out_path
+
+
+def subckt_pins(netlist, cell):
+    """Pins of `.subckt cell` (any case) in a CDL or SPICE netlist, in their order there."""
+    for line in Path(netlist).read_text().splitlines():
+        parts = line.split()
+        if len(parts) > 1 and parts[0].lower() == ".subckt" and parts[1] == cell:
+            return parts[2:]
+    raise UtError(f"{netlist}: no .subckt {cell}")

@@ -77,12 +77,3 @@ def _kpex(cell, gds, d, out):
 
 def extract_all(cells):
     return dict(zip(cells, pmap(extract, cells)))
-
-
-def subckt_pins(netlist, cell):
-    """Pins of `.subckt cell` in the extracted netlist, in their order there."""
-    for line in Path(netlist).read_text().splitlines():
-        parts = line.split()
-        if len(parts) > 1 and parts[0].lower() == ".subckt" and parts[1] == cell:
-            return parts[2:]
-    raise UtError(f"{netlist}: no .subckt {cell}")

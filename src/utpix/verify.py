@@ -15,7 +15,8 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .euler import circuit
-from .pex import ENGINES, extract, subckt_pins
+from .netlist import subckt_pins
+from .pex import ENGINES, extract
 from .runners import pmap
 from .spice import corner as corner_of
 from .spice import render, run
