@@ -11,9 +11,9 @@
 .SUBCKT ut_mux2_1 A0 A1 S X VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
 MN0 SN S VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MP0 SN S VDD VDD sg13_lv_pmos m=1 w=0.74u l=0.13u ng=1
-MN1 X SN A0 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP1 X S A0 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN2 X S A1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP2 X SN A1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP0 SN S VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MN1 X SN A0 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP1 X S A0 VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MN2 X S A1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP2 X SN A1 VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
 .ENDS

@@ -103,11 +103,12 @@ module Utpix
 
   # A row of transistors sharing one Activ strip: kind :n or :p, left Activ edge x0,
   # width w, gate lengths (one per finger, left to right). Contact columns sit between
-  # the gates and at both ends. Gates are drawn with their end caps.
+  # the gates and at both ends. Gates are drawn with their end caps. `wide` widens the
+  # space after gate i by wide[i] (room for a poly jog beside the column).
   class Row
     attr_reader :gates, :cols, :x0, :x1, :y0, :y1
 
-    def initialize(cell, kind, x0, w, lengths)
+    def initialize(cell, kind, x0, w, lengths, wide: {})
       @cell, @kind = cell, kind
       rows = T["rows"]
       @y0, @y1 = kind == :n ? [rows["nact_top"] - w, rows["nact_top"]] : [rows["pact_bot"], rows["pact_bot"] + w]
@@ -121,8 +122,9 @@ module Utpix
       lengths.each_with_index do |l, i|
         @gates << [x, x + l]
         x += l
-        @cols << x + R["cont_gate"] + R["cont"] / 2.0
-        x += inner unless i == lengths.size - 1
+        extra = wide.fetch(i, 0.0)
+        @cols << x + R["cont_gate"] + R["cont"] / 2.0 + extra / 2.0
+        x += inner + extra unless i == lengths.size - 1
       end
       @x1 = x + side
       cell.box("Activ", @x0, @y0, @x1, @y1)
