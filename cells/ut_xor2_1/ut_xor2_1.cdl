@@ -11,9 +11,9 @@
 *.PININFO A:I B:I X:O VDD:B VSS:B
 MN1 AN A VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP1 AN A VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
-MN2 X A nd1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN3 nd1 B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN2 X A nd1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN3 nd1 B VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MN4 X AN B VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MP2 X A B VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MP3 X B A VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP2 X A B VDD sg13_lv_pmos m=1 w=0.60u l=0.13u ng=1
+MP3 X B A VDD sg13_lv_pmos m=1 w=0.60u l=0.13u ng=1
 .ENDS
