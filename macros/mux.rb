@@ -75,11 +75,8 @@ if defined?($cell)
   # SN: bottom lane to NMOS g2, top lane to PMOS g1.
   g2c = (g2[0] + g2[1]) / 2.0
   g1c = (g1[0] + g1[1]) / 2.0
-  [[g2c, bot], [g1c, top]].each do |x, (y0, y1)|
-    c.box("Cont", x - hw, y0, x + hw, y1)
-    e = r["poly_enc_cont"]
-    c.poly(x - hw - e, y0 - e, x + hw + e, y1 + e)
-  end
+  c.lane_pad(g2c, *bot, g2)
+  c.lane_pad(g1c, *top, g1)
   c.poly(g2[0], bot[1], g2[1], ny0)
   c.poly(g1[0], py1, g1[1], top[0])
   c.m1(sn - hw, bot[0], g2c + hw + r["m1_end_enc"], bot[1])

@@ -36,12 +36,7 @@ if defined?($cell)
   a_y = [b_y[1] + ms, b_y[1] + ms + r["cont"]]
   raise "A lane breaks M1.b to the VDD rail" if a_y[1] + ms > Utpix::H - Utpix::T["rail"]["width"] / 2.0 + 1e-6
 
-  # A gate contact: Cont, poly pad, Metal1 pad (horizontal lane style: 0.05 at the ends).
-  # The poly pad also spans the gate line (gx0, gx1) it sits on, which reaches up to it.
-  pad = lambda do |xc, (y0, y1), (gx0, gx1)|
-    c.box("Cont", xc - hw, y0, xc + hw, y1)
-    c.poly([xc - hw - pe, gx0].min, y0 - pe, [xc + hw + pe, gx1].max, y1 + pe)
-  end
+  pad = ->(xc, (y0, y1), gx) { c.lane_pad(xc, y0, y1, gx) }
   # Gates that run straight through the gap: B (g0), A (g1), A (inverter).
   [n.gates[0], n.gates[1], ni.gates[0]].each { |a, b| c.poly(a, n.y1, b, p.y0) }
 

@@ -99,6 +99,15 @@ module Utpix
     def poly(x0, y0, x1, y1)
       box("GatPoly", x0, y0, x1, y1)
     end
+
+    # A gate contact off the gap: Cont over [y0, y1] centred at xc, its poly pad, which
+    # also spans the gate line gx (x0, x1) so the pad may sit off the line's centre.
+    # The caller brings the gate line to the pad and draws the Metal1.
+    def lane_pad(xc, y0, y1, gx)
+      c, e = R["cont"] / 2.0, R["poly_enc_cont"]
+      box("Cont", xc - c, y0, xc + c, y1)
+      poly([xc - c - e, gx[0]].min, y0 - e, [xc + c + e, gx[1]].max, y1 + e)
+    end
   end
 
   # A row of transistors sharing one Activ strip: kind :n or :p, left Activ edge x0,

@@ -39,10 +39,14 @@ def roles():
     fill = sorted(family_cells("fill"), key=lambda c: -int(c.rsplit("_", 1)[1]))
     decap = family_cells("decap")
     ties = {sizing(c).get("tie"): c for c in family_cells("tie")}
+    # Pass-gate cells drive their output from an input pin: NLDM tables made with ideal
+    # input ramps cannot see the driver, so synthesis must not chain them; they are
+    # instantiated by hand (and by the adder maps) only.
+    passgate = [c for c in known_cells() if sizing(c).get("unbuffered_inputs")]
     return {"tap": tap, "fill": fill, "decap": decap,
             "tiehi": f"{ties['hi']} Y", "tielo": f"{ties['lo']} Y", "buf": "ut_buf_2 A X",
             # Tap, fill and decap are physical only; tie cells are placed by hilomap.
-            "dont_use": [tap, *fill, *decap, ties["hi"], ties["lo"]]}
+            "dont_use": [tap, *fill, *decap, ties["hi"], ties["lo"], *passgate]}
 
 
 def _render(name, **kw):
