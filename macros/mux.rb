@@ -29,6 +29,8 @@ if defined?($cell)
   bot = [ny0 - ce - r["cont"], ny0 - ce]           # gate contacts below the NMOS (Cnt.e)
   top = [py1 + ce, py1 + ce + r["cont"]]           # and above the PMOS
   plane = [ny0 - pa - l, ny0 - pa]                 # S poly lane below the NMOS (Gat.d)
+  raise "SN lane breaks M1.b to the VSS rail" if bot[0] < Utpix::T["rail"]["width"] / 2.0 + r["m1_space"] - 1e-6
+  raise "SN lane breaks M1.b to the VDD rail" if top[1] > Utpix::H - Utpix::T["rail"]["width"] / 2.0 - r["m1_space"] + 1e-6
 
   # Inverter: rails, SN column from the bottom lane to the top lane.
   inv_n.to_rail(0)

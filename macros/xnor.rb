@@ -6,7 +6,8 @@
 # to the P4 source column, which runs down beside the NMOS to a lane that meets the N2
 # source; AN (upper lane) from the inverter to the P4 gate. Below the NMOS: A on Metal1
 # from the N3 source to the N2/P2 gate, and on a poly lane on to the inverter gate.
-# Sizing: w (per device), l, x0, g0_room and the pad shifts as in ut_xor2_1.
+# Sizing: w (inverter N1/P1), stack, pass (strip widths), l, x0, g0_room and the pad
+# shifts as in ut_xor2_1.
 require_relative "lib/utpix"
 
 if defined?($cell)
@@ -17,8 +18,8 @@ if defined?($cell)
   hw, e = r["cont"] / 2.0, r["m1_end_enc"]
   ce, pa, ms = r["cont_poly_act"], r["poly_act"], r["m1_space"]
   wide = {0 => s["g0_room"]}
-  p = Utpix::Row.new(c, :p, s["x0"], w["P2"], [l, l, l], wide: wide)
-  n = Utpix::Row.new(c, :n, s["x0"], w["N2"], [l, l], wide: wide)
+  p = Utpix::Row.new(c, :p, s["x0"], s["stack"]["wp"], [l, l, l], wide: wide)
+  n = Utpix::Row.new(c, :n, s["x0"], s["pass"]["wn"], [l, l], wide: wide)
   xi = p.x1 + r["act_space"]
   ni = Utpix::Row.new(c, :n, xi, w["N1"], [l])
   pi = Utpix::Row.new(c, :p, xi, w["P1"], [l])
@@ -31,9 +32,15 @@ if defined?($cell)
   ny0, py1 = n.y0, p.y1
   bot = [ny0 - ce - r["cont"], ny0 - ce]             # A lane below the NMOS
   plane = [ny0 - pa - l, ny0 - pa]                   # A poly lane below the NMOS
-  b_y = [py1 + ce, py1 + ce + r["cont"]]             # B lane above the PMOS
-  an_y = [b_y[1] + ms, b_y[1] + ms + r["cont"]]      # AN lane above it
-  raise "AN lane breaks M1.b to the VDD rail" if an_y[1] + ms > Utpix::H - Utpix::T["rail"]["width"] / 2.0 + 1e-6
+  # Above the PMOS: AN lane under the VDD rail (M1.b), the B lane under it (M1.b); the B
+  # gate pad keeps Cnt.e above the PMOS Activ and steps down to its lane.
+  top = Utpix::H - Utpix::T["rail"]["width"] / 2.0 - ms
+  an_y = [top - r["cont"], top]
+  b_y = [an_y[0] - ms - r["cont"], an_y[0] - ms]
+  b_pad = [py1 + ce, py1 + ce + r["cont"]]
+  raise "AN pad breaks Cnt.e" if an_y[0] < py1 + ce - 1e-6
+  raise "B pad above the AN lane" if b_pad[1] > an_y[1] + 1e-6
+  raise "A lane breaks M1.b to the VSS rail" if bot[0] < Utpix::T["rail"]["width"] / 2.0 + ms - 1e-6
   raise "inverter gate above the A poly lane" if ni.y0 - r["poly_endcap"] < plane[1]
 
   # Gates straight through the gap: B (g0), A (g1), A (inverter).
@@ -48,7 +55,7 @@ if defined?($cell)
   c.m1(ni.cols[0] - hw, an_lo, ni.cols[0] + hw, an_y[1])
 
   # Y: PMOS column 2 down, along the gap, NMOS column 1 up.
-  _, y_hi = p.contact(2)
+  _, y_hi = p.contact(2, hi: b_y[0] - ms - e)
   y_lo, = n.contact(1)
   c.m1(xs[2] - hw, g0m, xs[2] + hw, y_hi)
   c.m1(xs[1] - hw, y_lo, xs[1] + hw, g1m)
@@ -62,8 +69,9 @@ if defined?($cell)
   # B: gate g0 pad (shifted right off the VDD column), lower lane to the P4 source
   # (column 3), down beside the NMOS to the bottom lane and the N2 source (NMOS col 2).
   bx = g[0] + s["b_pad_shift"]
-  c.poly(p.gates[0][0], py1, p.gates[0][1], b_y[1])
-  c.lane_pad(bx, *b_y, p.gates[0])
+  c.poly(p.gates[0][0], py1, p.gates[0][1], b_pad[1])
+  c.lane_pad(bx, *b_pad, p.gates[0])
+  c.m1(bx - hw - e, [b_y[0], b_pad[0]].min, bx + hw + e, b_pad[1])
   c.m1(bx - hw - e, b_y[0], xs[3] + hw, b_y[1])
   p.contact(3)
   nb_lo, = n.contact(2)

@@ -6,7 +6,8 @@
 # the N4 gate. Above the PMOS two Metal1 lanes: B (lower) joins its gate, the P2 source
 # and the N4 source column that rises beside the PMOS; A (upper) joins the P3 source,
 # the N2/P2 gate and the inverter gate. The narrow PMOS leaves room for both lanes.
-# Sizing: w (per device), l, x0 (first Activ edge, puts the pins on x tracks).
+# Sizing: w (inverter N1/P1), stack (width of the series strip), pass (of the pass strip),
+# l, x0 (first Activ edge, puts the pins on x tracks), the pad shifts.
 require_relative "lib/utpix"
 
 if defined?($cell)
@@ -18,8 +19,8 @@ if defined?($cell)
   ce, pe, ms = r["cont_poly_act"], r["poly_enc_cont"], r["m1_space"]
   # Room after g0 so a B pad shifted right clears both the A column and the g1 poly.
   wide = {0 => s["g0_room"]}
-  n = Utpix::Row.new(c, :n, s["x0"], w["N2"], [l, l, l], wide: wide)
-  p = Utpix::Row.new(c, :p, s["x0"], w["P2"], [l, l], wide: wide)
+  n = Utpix::Row.new(c, :n, s["x0"], s["stack"]["wn"], [l, l, l], wide: wide)
+  p = Utpix::Row.new(c, :p, s["x0"], s["pass"]["wp"], [l, l], wide: wide)
   xi = n.x1 + r["act_space"]
   ni = Utpix::Row.new(c, :n, xi, w["N1"], [l])
   pi = Utpix::Row.new(c, :p, xi, w["P1"], [l])
@@ -34,6 +35,7 @@ if defined?($cell)
   an_y = [ny0 - ce - r["cont"], ny0 - ce]
   b_y = [py1 + ce, py1 + ce + r["cont"]]
   a_y = [b_y[1] + ms, b_y[1] + ms + r["cont"]]
+  raise "AN lane breaks M1.b to the VSS rail" if an_y[0] < Utpix::T["rail"]["width"] / 2.0 + ms - 1e-6
   raise "A lane breaks M1.b to the VDD rail" if a_y[1] + ms > Utpix::H - Utpix::T["rail"]["width"] / 2.0 + 1e-6
 
   pad = ->(xc, (y0, y1), gx) { c.lane_pad(xc, y0, y1, gx) }

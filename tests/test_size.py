@@ -118,7 +118,7 @@ def test_a_width_beyond_the_row_is_infeasible_not_clipped(tmp_path, monkeypatch)
     assert "does not fit the row" in r["reason"] and "0.815" in r["reason"]
 
 
-@pytest.mark.parametrize("name, msg", [("xor2_1", "has no layout yet"), ("nosuchcell", "unknown cell"),
+@pytest.mark.parametrize("name, msg", [("fa_hfa20t_1", "has no layout yet"), ("nosuchcell", "unknown cell"),
                                        ("tap", "PDP is not defined")])
 def test_cells_that_cannot_be_sized_exit_2(name, msg):
     p = ut("size", name, "--pso")

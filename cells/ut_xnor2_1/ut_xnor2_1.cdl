@@ -6,14 +6,14 @@
 * (strong 0 at AB=10/01, weak 1 at AB=11); P4 (gate AN) passes B, the added device that
 * makes AB=11 a strong 1. Output pin Y as the kit's sg13g2_xnor2_1. Y is driven from
 * the input pins through N2/N3/P4 (inputs not buffered). Widths from the layout
-* (sizing.yaml): two Metal1 lanes above the PMOS strip keep it at 0.60. Hand-written.
+* (sizing.yaml): the AN and B lanes above the PMOS strip keep it at 0.90. Hand-written.
 .SUBCKT ut_xnor2_1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 MN1 AN A VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP1 AN A VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
-MP3 pu1 B VDD VDD sg13_lv_pmos m=1 w=0.60u l=0.13u ng=1
-MP2 Y A pu1 VDD sg13_lv_pmos m=1 w=0.60u l=0.13u ng=1
+MP3 pu1 B VDD VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
+MP2 Y A pu1 VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
 MN2 Y A B VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MN3 Y B A VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MP4 Y AN B VDD sg13_lv_pmos m=1 w=0.60u l=0.13u ng=1
+MP4 Y AN B VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
 .ENDS

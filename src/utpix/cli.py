@@ -85,6 +85,11 @@ def _block(a):
     return block_verb(a.name)
 
 
+def _compare(a):
+    from .compare import compare_verb
+    return compare_verb(a.cells, a.corner, a.xor_swap)
+
+
 def cells_verb(sub, name, help, fn, corner=False):
     """A verb over CELL... or --all (and --corner)."""
     p = sub.add_parser(name, help=help)
@@ -112,6 +117,12 @@ def main(argv=None):
     bl = sub.add_parser("block", help="a block of blocks/NAME through the platform: PnR, kit DRC/LVS, STA")
     bl.add_argument("name")
     bl.set_defaults(fn=_block)
+    cp = sub.add_parser("compare", help="pass-gate cells vs the kit's (reports/compare_kit.md) and the "
+                        "ut_xor2_1 A/B swap (reports/xor_ab_swap.md)")
+    cp.add_argument("cells", nargs="*", help="cells of compare.PAIRS (default: every laid-out one)")
+    cp.add_argument("--corner", default="typ", help="typ, slow or fast")
+    cp.add_argument("--xor-swap", action="store_true", help="only the ut_xor2_1 A/B swap report")
+    cp.set_defaults(fn=_compare)
     z = sub.add_parser("size", help="PSO transistor sizing on the extracted cell (min PDP)")
     z.add_argument("cell")
     z.add_argument("--pso", action="store_true", help="particle-swarm optimisation (the paper's method)")

@@ -206,6 +206,8 @@ def markdown(cell, data, png):
              f"| area um2 | {area:.3f} ({s['sites']} sites of {t['site']['width']} x {t['site']['height']}) | "
              f"{_v(karea, 1, 3)} | {_ratio(area, karea)} |",
              f"| transistors | {device_count(cell)} | | |", ""]
+    if s.get("note"):
+        lines += [f"**Use.** {' '.join(s['note'].split())}", ""]
     for cn, d in data.items():
         c = corners()[cn]
         g, kg, mp = d["ours"], d["kit"], d["map"]

@@ -39,6 +39,7 @@ class Result:
     worst_high: float = None    # lowest settled high output, V
     worst_low: float = None     # highest settled low output, V
     worst_delay: float = None   # s, 50 %-50 % input to output
+    input_delay: dict = field(default_factory=dict)   # {input: worst delay, s} from that input's flips
     leakage: float = None       # A, cells without logic
     cap: float = None           # F, cells without logic
     errors: list = field(default_factory=list)
@@ -111,36 +112,57 @@ def pwl(values, vdd, edge=20e-12):
     return " ".join(pts)
 
 
-def logic_bench(cell, corner, netlist, inv, states, inputs, outputs, want):
+RAILS = {"driver": "vddd", "dut": "vdd", "load": "vdd"}   # supply nets: second driver stage, cell, loads
+
+
+def logic_bench(cell, corner, netlist, inv, states, inputs, outputs, want, subckt=None, pins=None,
+                rails=None, supplies=(), measures=()):
+    """The verify deck. Optional, for benches built on it (utpix.compare): `subckt` the
+    instance's subckt in `netlist` (default `cell`; netlist None: no instance and no loads,
+    a drivers-only reference), `pins` {subckt pin: bench net} where they differ (a swapped
+    instance), `rails` the supply nets of RAILS to change, `supplies` extra supply nets
+    (each a source V<NET> at VDD), `measures` extra .measure lines."""
     vdd = corner["vdd"]
     half = vdd / 2
-    sources, inst, meas = [], [], []
+    rail = {**RAILS, **(rails or {})}
+    sources, inst, meas = [], [], list(measures)
     for n in inputs:
         sources.append((n, pwl([bits(s, inputs)[n] for s in states], vdd)))
         inst.append(xline(f"d1_{n}", DRIVER, inv, {"A": f"src_{n}", "Y": f"mid_{n}", "VDD": "vddd", "VSS": "vss"}))
-        inst.append(xline(f"d2_{n}", DRIVER, inv, {"A": f"mid_{n}", "Y": n, "VDD": "vddd", "VSS": "vss"}))
-    inst.append(xline("dut", cell, netlist, {**{p: p for p in inputs + outputs}, "VDD": "vdd", "VSS": "vss"}))
-    for o in outputs:
-        for k in range(4):
-            inst.append(xline(f"l{k}_{o}", LOAD, inv, {"A": o, "Y": f"ld{k}_{o}", "VDD": "vdd", "VSS": "vss"}))
-    for i, s in enumerate(states):
-        t0 = i * PERIOD
+        inst.append(xline(f"d2_{n}", DRIVER, inv, {"A": f"mid_{n}", "Y": n, "VDD": rail["driver"], "VSS": "vss"}))
+    if netlist:
+        conn = {p: (pins or {}).get(p, p) for p in inputs + outputs}
+        inst.append(xline("dut", subckt or cell, netlist, {**conn, "VDD": rail["dut"], "VSS": "vss"}))
         for o in outputs:
-            meas.append(f".measure tran v_{i}_{o} FIND v({o}) AT={t0 + 0.95 * PERIOD:.4e}")
-            if i and want[i][o] != want[i - 1][o]:
-                x = inputs[(s ^ states[i - 1]).bit_length() - 1]  # highest flipped input
-                meas.append(f".measure tran d_{i}_{o} TRIG v({x}) VAL={half} TD={t0:.4e} CROSS=1 "
-                            f"TARG v({o}) VAL={half} TD={t0:.4e} CROSS=1")
-    includes = [netlist] + ([inv] if cell != DRIVER else [])
+            for k in range(4):
+                inst.append(xline(f"l{k}_{o}", LOAD, inv, {"A": o, "Y": f"ld{k}_{o}", "VDD": rail["load"], "VSS": "vss"}))
+        for i, s in enumerate(states):
+            t0 = i * PERIOD
+            for o in outputs:
+                meas.append(f".measure tran v_{i}_{o} FIND v({o}) AT={t0 + 0.95 * PERIOD:.4e}")
+                if i and want[i][o] != want[i - 1][o]:
+                    x = inputs[(s ^ states[i - 1]).bit_length() - 1]  # highest flipped input
+                    meas.append(f".measure tran d_{i}_{o} TRIG v({x}) VAL={half} TD={t0:.4e} CROSS=1 "
+                                f"TARG v({o}) VAL={half} TD={t0:.4e} CROSS=1")
+    includes = ([netlist] if netlist else []) + ([inv] if cell != DRIVER or not netlist else [])
     return render("logic.sp.j2", cell=cell, corner=corner, includes=includes, sources=sources,
-                  instances=inst, measures=meas, step="5p", tstop=f"{len(states) * PERIOD:.4e}")
+                  supplies=list(supplies), instances=inst, measures=meas, step="5p",
+                  tstop=f"{len(states) * PERIOD:.4e}")
 
 
-def verify_logic(cell, corner, netlist, inv, work):
+def verify_logic(cell, corner, netlist, inv, work, multi=None, **bench):
+    """Simulate `cell` over every input state and transition (multi: multi-input ones too;
+    default up to MULTI_MAX inputs) and check it; `bench` goes to logic_bench."""
     inputs, outputs = ports(cell)
-    states = tour(len(inputs), multi=len(inputs) <= MULTI_MAX)
+    states = tour(len(inputs), multi=len(inputs) <= MULTI_MAX if multi is None else multi)
     want = expected(cell, inputs, outputs, states, work)
-    m = run(work / f"{cell}.sp", logic_bench(cell, corner, netlist, inv, states, inputs, outputs, want))
+    m = run(work / f"{cell}.sp", logic_bench(cell, corner, netlist, inv, states, inputs, outputs, want, **bench))
+    return check_logic(cell, corner, m, states, inputs, outputs, want)
+
+
+def check_logic(cell, corner, m, states, inputs, outputs, want):
+    """A Result from the measures `m` of a logic_bench deck: every settled output against
+    the model within SWING (TIE_MV for tie cells), the worst 50 %-50 % delay."""
     r = Result(cell, corner["name"], vectors=len(states))
     vdd = corner["vdd"]
     tol = TIE_MV * 1e-3 if not inputs else SWING * vdd
@@ -161,6 +183,8 @@ def verify_logic(cell, corner, netlist, inv, work):
                     r.errors.append(f"step {i} {o}: no transition")
                 else:
                     delays.append(d)
+                    x = inputs[(states[i] ^ states[i - 1]).bit_length() - 1]   # as logic_bench triggers
+                    r.input_delay[x] = max(d, r.input_delay.get(x, d))
     r.worst_high = min(highs) if highs else None
     r.worst_low = max(lows) if lows else None
     r.worst_delay = max(delays) if delays else None

@@ -27,6 +27,8 @@ lives in `tech/template.yaml`; `reports/cells.md` compares each cell's area with
     ut char --all --corner typ   # Liberty: views/lib/typ/CELL.lib and views/lib/utpix_typ.lib
     ut lef                  # views/lef/utpix.lef + utpix_tech.lef (SITE) from build/gds, LEF-vs-GDS check
     ut datasheet --all      # reports/datasheets/CELL.md + CELL.png (beside the kit cell)
+    ut compare              # reports/compare_kit.md (pass-gate cells vs the kit's, one bench)
+                            # and reports/xor_ab_swap.md (ut_xor2_1 with A and B swapped)
 
 `ut check` runs the kit's DRC (all rules including LU.a/LU.b, no density) on each cell
 between two taps and on an abutment array (every cell beside every other, three rows
@@ -99,8 +101,12 @@ in build/blocks/NAME/, a summary in reports/NAME.md; tests/test_allcells.py runs
   `macros/gen.rb` + `macros/lib/cellgen.rb`: cells placed from their CDL (diffusion-sharing
   chains) and routed on Metal1/GatPoly by a negotiated-congestion router (ut_nand3_1,
   ut_aoi21_1). What the 3.36 um Metal1-only row can and cannot route: `reports/layout_limits.md`.
-- Cells with a CDL and a Verilog model but no layout yet (the adder family) are listed at
-  the end of `reports/cells.md`; `ut build --all` and the checks cover the laid-out cells.
+- Cells with a CDL and a Verilog model but no layout yet (the adders, xorxnor2) are listed
+  at the end of `reports/cells.md`; `ut build --all` and the checks cover the laid-out cells.
+- `macros/xor.rb`, `xnor.rb`, `mux.rb`: the pass-gate cells drawn by hand with lanes below
+  and above the devices, poly lanes and a poly jog through the gap
+  (`reports/layout_limits.md`). Their inputs are not buffered, so the platform keeps them
+  out of synthesis (dont_use); each datasheet says so.
 - `cells/CELL/`: the hand-written CDL and the sizing file the macro reads.
 - `flow/`: the platform templates and the flow scripts; `blocks/NAME/`: routed test blocks.
 - `decks/qa.lydrc`: the template deck. `views/verilog/`: the Verilog models.

@@ -27,11 +27,45 @@ In a parallel PMOS stack (NAND) every gate sits beside VDD.
 | inv, buf, tie, decap, nand2, nor2 (hand macros) | DRC/LVS clean, 3-8 sites |
 | nand3_1, aoi21_1 (generated) | DRC/LVS clean at 6 sites; 5 sites (the kit's 2.40 um) does not route |
 | and2 (nand2 + inv), oai21 (generated) | no placement routed in 300-400 tries |
-| xor2 (Fig. 2(b), 7T) | no placement routed: 6000 placements of <= 13 slots, both NMOS modes |
-| mux2 (6T TG) | see below |
+| xor2 (Fig. 2(b), 7T) | generator: no placement routed (6000 placements of <= 13 slots); by hand (macros/xor.rb): DRC/LVS clean at 7 sites |
+| xnor2 (Fig. 2(b), 7T) | by hand (macros/xnor.rb): DRC/LVS clean at 7 sites |
+| mux2 (6T TG) | by hand (macros/mux.rb): DRC/LVS clean at 6 sites |
 
 The pass-transistor cells fail on one pattern: an output column that joins NMOS and PMOS
 fences the gap and the pj level, while the crossed gates (A over B, S over SN) need pads on
 both sides of it. Options for a later decision, none taken here: Metal2 inside complex cells
 (the issues forbid it), a taller row for the adder family only (a second template), or
 wider pass-gate cells with diffusion breaks placed by hand to isolate each gate contact.
+
+## What the hand layouts add (macros/mux.rb, xor.rb, xnor.rb)
+The generator's model has one gate pitch and Metal1 only over fixed levels. Four more
+resources route the pass-gate cells, all inside the kit's rules:
+- **Lanes outside the devices.** A narrow NMOS (Wn <= 0.50, Activ from 0.64) leaves a
+  Metal1 lane at 0.34-0.50 below it whose contacts on poly keep Cnt.e (0.14) to the Activ,
+  and a poly lane at y0-0.20..y0-0.07 (Gat.d). A PMOS of Wp <= 0.97 leaves one Metal1
+  lane above it; Wp <= 0.63 leaves two (py1+0.14 and py1+0.48, M1.b to the VDD rail).
+- **Poly under Metal1.** A poly lane crosses under rail and signal columns: it joins gates
+  of one net across diffusion breaks and columns (never across another gate line).
+- **The gap jog.** An NMOS gate and the PMOS gate one slot to its right (or left) join by a
+  poly staircase through the gap: low run 1.27-1.40 (Gat.b under the other PMOS gate's cap),
+  high run 1.50-1.63 (Gat.b over the other NMOS gate's cap), a 0.13 riser between. The space
+  beside the column the jog passes is widened by 0.11 (0.49 between the two caps). This is
+  how crossed TG gates (S over SN) close without a contact.
+- **Pads off the gate centre.** A lane pad may sit up to 0.135 off its gate line (its poly
+  still spans the line) so its Metal1 keeps M1.b from a neighbouring rail or pin column;
+  the space after that gate grows by 0.02 when the next gate line rises past the pad.
+- A column whose Activ ends (the short row of a strip) lets a signal column rise or fall
+  beside the other row's devices, so a pin can join an NMOS source and a PMOS lane.
+Pins that no column puts on an x track take a gap stub (mux2 A0).
+
+## xorxnor2 (Fig. 2(e), 12T): not routed yet
+The XOR and the XNOR each route with their own NOT gate beside them. Sharing one NOT
+(the 12-device count) puts the NOT between the two cores, and four nets then have to
+cross its three columns: AN (below the XOR's NMOS to N4, above the XNOR's PMOS to P4), A
+(to the shared gate from both sides: a poly lane above the XOR PMOS, a poly lane below
+the XNOR NMOS) and B (XOR core to XNOR core). A split NOT (NMOS drain on one side of its
+gate, PMOS drain on the other, joined diagonally in the gap) frees AN and A, but its VDD
+and VSS columns then cut every Metal1 level over it and the AN wire takes the gap, so B
+has no level left to cross. Open options: B as a pin on both cores joined by the router
+(two pin shapes of one net, allowed in LEF), or a 13th device (a second NOT) with the
+12T count stated as a deviation.

@@ -28,7 +28,7 @@ the output stays within 5 % of its rail.
 | cell | T | figure | reading (nets) |
 |---|---|---|---|
 | ut_xor2_1 | 7 | Fig. 2(b) XOR | N1/P1: an=!A. N2(A) over N3(B): X to VSS. P2(A) passes B, P3(B) passes A (the 4T XOR of Fig. 2(a), weak 0 at AB=00). N4(an) passes B, which gives a strong 0 at AB=00. |
-| ut_xnor2_1 | 7 | Fig. 2(b) XNOR | The dual of the XOR. P2(A) over P3(B): VDD to Y. N2(A) passes B, N3(B) passes A. P4(an) passes B, which gives a strong 1 at AB=11. Output Y, as the kit names it. |
+| ut_xnor2_1 | 7 | Fig. 2(b) XNOR | The dual of the XOR. P3(B) over P2(A): VDD to Y, A next to the output as N2 in the XOR (the layout's stack order). N2(A) passes B, N3(B) passes A. P4(an) passes B, which gives a strong 1 at AB=11. Output Y, as the kit names it. |
 | ut_xorxnor2_1 | 12 | Fig. 2(e) | The XOR and XNOR above sharing N1/P1 (7+7-2 = 12, 6N+6P as in Table I). The XNOR stack is reversed (B next to VDD) to even out the A/B load. No feedback pair. Outputs X, XN. |
 | ut_mux2_1 | 6 | Fig. 8(a) + select inverter | The TG mux: N1(SN)/P1(S) pass A0, N2(S)/P2(SN) pass A1. SN comes from an internal inverter N0/P0. The pins are A0 A1 S -> X, as in the kit. |
 | ut_fa_hfa20t_1 | 20 | Fig. 6(a) | Fig. 2(e) gives xo/xn. Sum = CI ? xn : xo as a transmission function: N7(CI) passes xn, P7(CI) passes xo, and the TG N8(xn)/P8(xo) passes CI. Carry: N9(xn) passes A, P10(xo) passes B, and the TG N10(xo)/P9(xn) passes CI. |
