@@ -96,3 +96,28 @@ def test_mux_with_select_and_a0_swapped_fails_on_wrong_values(mux):
     vals = [v for v in vals if v]
     wrong_rail = [float(m[1]) for m in vals if abs(float(m[1]) - (1 - int(m[2])) * VDD) <= SWING * VDD]
     assert len(wrong_rail) >= 2, r.errors   # full-swing opposite values, not marginal levels
+
+
+@pytest.fixture(scope="module")
+def xorxnor(built, out):
+    """ut_xorxnor2_1 as extracted, and with its XOR restoring device N4 (AN gate, X to B:
+    the strong 0 at AB=00) held off."""
+    from utpix.faults import device_off
+    inv, (net,) = compare.extracted(["ut_xorxnor2_1"], out)
+    cut = device_off(net, out / "faults" / "ut_xorxnor2_1.spice", "sg13_lv_nmos", ("X", "B"), "VSS")
+    runs = [(net, out / "xx-drawn"), (cut, out / "xx-cut")]
+    return pmap(lambda j: compare.wired("ut_xorxnor2_1", j[0], inv, {}, "typ", j[1]), runs)
+
+
+def test_xorxnor_restoring_device_cut_fails_the_swing_check(xorxnor):
+    drawn, cut = xorxnor
+    assert drawn.ok, drawn.errors
+    assert not cut.ok
+    # the failure is swing, not logic: only X, only where it should be 0, never on the
+    # opposite rail (within VDD/2 of 0) and a weak low through the PMOS pass pair well
+    # outside the 5 % band in at least one state (a floating X can also undershoot)
+    vals = [re.fullmatch(r"step \d+ (\w+)=([-\d.]+) V, model says ([01])", e) for e in cut.errors]
+    assert vals and all(vals), cut.errors
+    assert {m[1] for m in vals} == {"X"} and {m[3] for m in vals} == {"0"}, cut.errors
+    assert all(abs(float(m[2])) < VDD / 2 for m in vals), cut.errors
+    assert max(float(m[2]) for m in vals) > 0.3, cut.errors

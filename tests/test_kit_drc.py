@@ -38,3 +38,21 @@ def test_taps_of_rows_sharing_a_rail_must_stand_in_one_column(built):
     aligned, shifted = pmap(lambda k: {v.rule for v in kit_drc(rows(k), f"taps_{k}", BUILD / "taps" / f"run_{k}")}, [0, 1])
     assert aligned == set()
     assert shifted & {"Act.b", "Cnt.b", "pSD.a", "pSD.b"}, shifted
+
+
+def test_abutment_array_rows_keep_their_taps_in_columns(built):
+    """The mirrored row of the abutment array reverses the cells between taps, never the taps'
+    places: with the whole row reversed, tap columns drift apart (Act.b/pSD.b, as above)."""
+    from utpix.checks import logic_cells, reversed_between_taps
+    from utpix.layouts import TAP, pair_sequence, split_at_pitch
+    comp = Composer("taps_of_array")
+    seq = split_at_pitch(comp, pair_sequence(logic_cells()))
+    def taps(row):
+        xs, x = [], 0.0
+        for c in row:
+            if c == TAP:
+                xs.append(round(x, 3))
+            x += comp.width(c)
+        return xs
+    mirrored = reversed_between_taps(seq)
+    assert taps(mirrored) == taps(seq) and sorted(mirrored) == sorted(seq)

@@ -16,7 +16,7 @@ from utpix.netlist import cdl_to_spice
 from utpix.pex import extract
 from utpix.runners import pmap
 from utpix.spice import corner
-from utpix.tech import BUILD, cdl
+from utpix.tech import BUILD, cdl, known_cells
 from utpix.verify import DRIVER, SWING, driver, ports, verify_logic
 
 TOPO = BUILD / "topo"
@@ -59,9 +59,20 @@ def results(inv, netlists):
 
 
 @pytest.fixture(scope="module")
-def chains(inv, netlists):
+def chain_netlists(netlists):
+    """The chain's adders: extracted (Magic, beside a tap) where the cell has a layout,
+    the schematic otherwise (reports/topologies.md says which)."""
+    laid = [c for c in ADDERS if c in known_cells()]
+    for c in laid:
+        build_one(c, TOPO / "gds")
+    pex = dict(zip(laid, pmap(lambda c: extract(c, TOPO / "pex-cells", TOPO / "gds"), laid)))
+    return {c: pex.get(c, netlists[c]) for c in ADDERS}
+
+
+@pytest.fixture(scope="module")
+def chains(inv, chain_netlists):
     jobs = list(itertools.product(ADDERS, CORNERS))
-    run = lambda j: chain.ripple(j[0], corner(j[1]), netlists[j[0]], inv, TOPO / "chain" / j[1] / j[0])
+    run = lambda j: chain.ripple(j[0], corner(j[1]), chain_netlists[j[0]], inv, TOPO / "chain" / j[1] / j[0])
     return dict(zip(jobs, pmap(run, jobs)))
 
 
@@ -109,10 +120,10 @@ def test_ripple_chain_of_16(chains, cell, corner_name):
     assert all(r.stage_ok)
 
 
-def test_unbuffered_chains_settle_given_time(inv, netlists):
+def test_unbuffered_chains_settle_given_time(inv, chain_netlists):
     """The failures above are speed, not logic: with 20 ns per state at slow every stage of
     the unbuffered hybrids settles to the right value within 5 % of the rails."""
-    run = lambda c: chain.ripple(c, corner("slow"), netlists[c], inv, TOPO / "chain" / "slow20" / c, period=20e-9)
+    run = lambda c: chain.ripple(c, corner("slow"), chain_netlists[c], inv, TOPO / "chain" / "slow20" / c, period=20e-9)
     for r in pmap(run, UNBUFFERED):
         assert r.ok and all(r.stage_ok), (r.cell, r.errors[:3])
 

@@ -4,7 +4,7 @@
 // ut_tap and ut_fill_* are placed by the flow; ut_decap_4 is not used (see README).
 module allcells (
   input  a, b, c, d, e,
-  output y_inv, y_buf, y_nand, y_nor, y_aoi, y_xor, y_xnor, y_mux, y_hs, y_hc, y_beh1, y_beh2, y_hi, y_lo
+  output y_inv, y_buf, y_nand, y_nor, y_aoi, y_xor, y_xnor, y_mux, y_hs, y_hc, y_x2, y_xn2, y_beh1, y_beh2, y_hi, y_lo
 );
   wire n1, n2, n4, nb2, nand2, nand3, nor2;
 
@@ -24,6 +24,7 @@ module allcells (
   ut_xor2_1  u_xor2  (.A(n2),  .B(nb2),   .X(y_xor));
   ut_xnor2_1 u_xnor2 (.A(nb2), .B(n4),    .Y(y_xnor));
   ut_ha_1    u_ha    (.A(n2),  .B(nand2),   .S(y_hs), .CO(y_hc));
+  ut_xorxnor2_1 u_xx (.A(n4), .B(nb2), .X(y_x2), .XN(y_xn2));
   ut_mux2_1  u_mux2  (.A0(nand2), .A1(nor2), .S(n1), .X(y_mux));
 
   // Behavioural: mapped by ABC onto the Liberty.

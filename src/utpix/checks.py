@@ -30,10 +30,24 @@ def drc_layout(cells=None, path=BUILD / "drc" / "utpix_drc.gds", gds_dir=None):
         y += H + STRUCT_GAP
     seq = split_at_pitch(comp, pair_sequence(cells))
     comp.row(seq, 0.0, y)
-    comp.row(seq[::-1], 0.0, y + 2 * H, mirror=True)
+    comp.row(reversed_between_taps(seq), 0.0, y + 2 * H, mirror=True)
     comp.row(seq, 0.0, y + 2 * H)
     where["abutment array"] = (y, y + 3 * H)
     return comp.write(path), where
+
+
+def reversed_between_taps(seq):
+    """The row with the cells between each pair of taps in reverse order: other cells stand
+    above each other across the shared rail, while the taps keep their columns (rows that
+    share a rail must have their taps in the same columns, as the platform places them)."""
+    out, run = [], []
+    for c in seq:
+        if c == TAP:
+            out += run[::-1] + [TAP]
+            run = []
+        else:
+            run.append(c)
+    return out + run[::-1]
 
 
 def locate(v, where):

@@ -1,6 +1,7 @@
 """Damaged copies of built cells, for the tests that prove each check can fail.
 Each fault copies every built GDS into build/faults/NAME/ and damages one cell there."""
 import shutil
+from pathlib import Path
 
 import klayout.db as db
 
@@ -111,3 +112,21 @@ def low_nmos(cell="ut_inv_1", y0=0.25):
             if b.top < template()["well"]["edge_y"]:
                 s.box = db.DBox(b.left, y0, b.right, b.top)
     return _edit(_copy("low_nmos"), cell, fn)
+
+
+def device_off(net, out, model, ends, rail):
+    """A copy of an extracted netlist with the one `model` device whose drain/source are the
+    nets `ends` (either order) held off: its gate tied to `rail`. Returns the copy's path.
+    Magic names internal nets itself, so the device is found by its terminals, not its name."""
+    lines, hits = [], 0
+    for line in Path(net).read_text().splitlines():
+        w = line.split()
+        if len(w) > 5 and w[0][:1] in "XM" and w[5] == model and {w[1], w[3]} == set(ends):
+            w[2] = rail
+            line, hits = " ".join(w), hits + 1
+        lines.append(line)
+    if hits != 1:
+        raise ValueError(f"{net}: {hits} {model} devices between {ends}, expected 1")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return Path(out)

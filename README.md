@@ -101,9 +101,9 @@ in build/blocks/NAME/, a summary in reports/NAME.md; tests/test_allcells.py runs
   `macros/gen.rb` + `macros/lib/cellgen.rb`: cells placed from their CDL (diffusion-sharing
   chains) and routed on Metal1/GatPoly by a negotiated-congestion router (ut_nand3_1,
   ut_aoi21_1). What the 3.36 um Metal1-only row can and cannot route: `reports/layout_limits.md`.
-- Cells with a CDL and a Verilog model but no layout yet (the adders, xorxnor2) are listed
+- Cells with a CDL and a Verilog model but no layout yet (the full adders) are listed
   at the end of `reports/cells.md`; `ut build --all` and the checks cover the laid-out cells.
-- `macros/xor.rb`, `xnor.rb`, `mux.rb`: the pass-gate cells drawn by hand with lanes below
+- `macros/xor.rb`, `xnor.rb`, `xorxnor.rb`, `mux.rb`, `ha.rb`: the pass-gate cells drawn by hand with lanes below
   and above the devices, poly lanes and a poly jog through the gap
   (`reports/layout_limits.md`). Their inputs are not buffered, so the platform keeps them
   out of synthesis (dont_use); each datasheet says so.

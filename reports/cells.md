@@ -25,5 +25,6 @@ sg13g2_stdcell.lef. Row height 3.36 um (8 Metal1 tracks of 0.42 um); kit rows ar
 | ut_tielo | 3 | 1.44 | 4.84 | 2 | sg13g2_tielo | 7.26 | 0.67 |
 | ut_xnor2_1 | 7 | 3.36 | 11.29 | 7 | sg13g2_xnor2_1 | 14.52 | 0.78 |
 | ut_xor2_1 | 7 | 3.36 | 11.29 | 7 | sg13g2_xor2_1 | 14.52 | 0.78 |
+| ut_xorxnor2_1 | 9 | 4.32 | 14.52 | 12 | (none in kit) | - | - |
 
-Not laid out yet (CDL and sizing only): ut_fa_hfa17t_1, ut_fa_hfa20t_1, ut_fa_hfa22t_1, ut_fa_hfanb26t_2, ut_fa_mirror28t_1, ut_xorxnor2_1.
+Not laid out yet (CDL and sizing only): ut_dffr_1, ut_fa_hfa17t_1, ut_fa_hfa20t_1, ut_fa_hfa22t_1, ut_fa_hfanb26t_2, ut_fa_mirror28t_1.

@@ -58,14 +58,12 @@ resources route the pass-gate cells, all inside the kit's rules:
   beside the other row's devices, so a pin can join an NMOS source and a PMOS lane.
 Pins that no column puts on an x track take a gap stub (mux2 A0).
 
-## xorxnor2 (Fig. 2(e), 12T): not routed yet
-The XOR and the XNOR each route with their own NOT gate beside them. Sharing one NOT
-(the 12-device count) puts the NOT between the two cores, and four nets then have to
-cross its three columns: AN (below the XOR's NMOS to N4, above the XNOR's PMOS to P4), A
-(to the shared gate from both sides: a poly lane above the XOR PMOS, a poly lane below
-the XNOR NMOS) and B (XOR core to XNOR core). A split NOT (NMOS drain on one side of its
-gate, PMOS drain on the other, joined diagonally in the gap) frees AN and A, but its VDD
-and VSS columns then cut every Metal1 level over it and the AN wire takes the gap, so B
-has no level left to cross. Open options: B as a pin on both cores joined by the router
-(two pin shapes of one net, allowed in LEF), or a 13th device (a second NOT) with the
-12T count stated as a deviation.
+## xorxnor2 (Fig. 2(e), 12T): 9 sites (macros/xorxnor.rb)
+The obvious order, XOR core | shared NOT | XNOR core, does not route: four nets (AN both
+ways, A from both sides, B between the cores) must cross the NOT's columns, and its VDD
+and VSS columns cut every Metal1 level over it. What routes is one strip per polarity:
+the NMOS and PMOS chains AN-VSS-nd1-X-B-XN-A and AN-VDD-pu1-XN-B-X-A have the same gate
+order (A B A AN A B), so all 12 devices share one strip each way, AN, B and A become
+straight columns, and only X and XN cross, both above the B column through two widened
+Metal1 channels (lanes T1 and T2 above the PMOS); B leaves on the lane below the NMOS.
+AN and A reach their far gates on poly lanes above the PMOS and below the NMOS.

@@ -14,7 +14,7 @@ estimated by the model; there are no wires. The netlist is then checked by
 - inputs driven through two extracted `ut_inv_1`, and each output loaded by four;
 - each settled output, sampled at 0.95 ns, must match Icarus and lie within 5 % of VDD of its rail.
 
-The test then runs the 16-stage ripple chain (`utpix.chain`):
+The test then runs the 16-stage ripple chain (`utpix.chain`) on the Magic extraction of each adder that has a layout (beside a tap, as `ut verify`) and on the schematic of the others:
 - CO goes straight to the next CI, with no buffers;
 - all stages are in propagate (A != B), CI toggles, and this is done for both A=1/B=0 and A=0/B=1;
 - 10 ns per state, which is 100 MHz, the n-CFA frequency of the paper's Table III;
