@@ -3,14 +3,14 @@
 #   NMOS: CO [cn] VSS | cn [A] nd2 [B] VSS [B] nd1 [A] S [AN] B | AN [A] VSS
 #   PMOS: CO [cn] VDD [B] cn  [A] VDD | A  [B]  S  [A] B        | AN [A] VDD
 #         N7/P7       P6       N5/P5  N6   N3/P3   N2/P2 N4       N1/P1
-# The XOR (right) is drawn as macros/xor.rb. The NAND2 + inverter sit left of it and share
+# The XOR (right) is the core of macros/lib/xorcore.rb, as in ut_xor2_1. The NAND2 + inverter sit left of it and share
 # the XOR's VSS column (N6 beside N3). Gap band, left to right: the CO column, the cn gate
 # pad with its wire to the cn column, the A pad on the N5/P5 gate with its wire to the P3
 # source column (A), a poly bar under it joining the N6 gate to the XOR B gate, then the
 # XOR's S wire. The P6 gate (B) meets the XOR B gate by a poly lane above the PMOS caps,
 # which crosses the VDD columns and the A column under their Metal1.
 # Sizing: w (per device), l, x0, g0_room and the pad shifts as in ut_xor2_1.
-require_relative "lib/utpix"
+require_relative "lib/xorcore"
 
 if defined?($cell)
   s = Utpix.sizing($cell)
@@ -18,8 +18,8 @@ if defined?($cell)
   t = Utpix::T
   w, l = s["w"], s["l"]
   c = Utpix::Cell.new($cell, s["sites"])
-  hw, e = r["cont"] / 2.0, r["m1_end_enc"]
-  ce, pe, ms = r["cont_poly_act"], r["poly_enc_cont"], r["m1_space"]
+  hw = r["cont"] / 2.0
+  pe, ms = r["poly_enc_cont"], r["m1_space"]
   gb, cap, as = r["poly_space"], r["poly_endcap"], r["act_space"]
   g0m, g1m = t["rows"]["gap_m1"]
   gy = t["rows"]["gap_y"]
@@ -35,24 +35,14 @@ if defined?($cell)
   pi = Utpix::Row.new(c, :p, xi, w["P1"], [l])
   raise "cell too narrow" if ni.x1 + t["edge_keep"]["pactiv"] > c.width + 1e-6
   raise "columns misaligned" if (n.cols[2] - p.cols[0]).abs > 1e-6 || (n.cols[0] - pl.cols[2]).abs > 1e-6
-  mid = ->((a, b)) { (a + b) / 2.0 }
-  # XOR core as in xor.rb: xs[k] = its column k (NMOS columns 2..5), g its gate centres.
-  xs = n.cols[2..5]
-  g = n.gates[2..4].map(&mid)
-  gi = mid.call(ni.gates[0])
-
-  ny0, py1 = n.y0, p.y1
-  an_y = [ny0 - ce - r["cont"], ny0 - ce]
-  b_y = [py1 + ce, py1 + ce + r["cont"]]
-  a_y = [b_y[1] + ms, b_y[1] + ms + r["cont"]]
-  raise "A lane breaks M1.b to the VDD rail" if a_y[1] + ms > Utpix::H - t["rail"]["width"] / 2.0 + 1e-6
+  core = Utpix::XorCore.new(c, s, n, p, ni, pi, 2)
+  xs = core.xs
   # B poly lane above the left PMOS strip: Gat.b over the P5 gate's end cap.
   bl = [pl.y1 + cap + gb, pl.y1 + cap + gb + l]
   raise "B poly lane past the row edge" if bl[1] > Utpix::H - t["edge_keep"]["gatpoly"] + 1e-6
   # A gap pad / cn gap pad: contact centre M1.b + half a contact from the column on its left.
   off = hw + ms + hw
 
-  pad = ->(xc, (y0, y1), gx) { c.lane_pad(xc, y0, y1, gx) }
   gapc = lambda do |xc|
     c.box("Cont", xc - hw, gy - hw, xc + hw, gy + hw)
     c.poly(xc - hw - pe, gy - hw - pe, xc + hw + pe, gy + hw + pe)
@@ -92,47 +82,11 @@ if defined?($cell)
   c.poly(pl.gates[1][0], pl.y1, pl.gates[1][1], bl[1])
   c.poly(pl.gates[1][0], bl[0], n.gates[2][1], bl[1])
 
-  # ---- XOR (as macros/xor.rb) ----
-  [n.gates[2], n.gates[3], ni.gates[0]].each { |a, b| c.poly(a, n.y1, b, p.y0) }
-  n.to_rail(2)
-  ni.to_rail(1)
-  pi.to_rail(1)
-  an_lo, = ni.contact(0)
-  _, an_hi = pi.contact(0)
-  c.m1(ni.cols[0] - hw, an_y[0], ni.cols[0] + hw, an_hi)
-
-  # S: NMOS column 2 up, along the gap, PMOS column 1 down.
-  x_lo, = n.contact(4)
-  _, xp = p.contact(1)
-  c.m1(xs[2] - hw, x_lo, xs[2] + hw, g1m)
-  c.m1(xs[1] - hw, g0m, xs[1] + hw, xp)
-  c.pin("S", xs[1] - hw, g0m, xs[2] + hw, g1m)
-
-  # AN lane to the N4 gate, which ends below the gap.
-  pad.call(g[2], an_y, n.gates[4])
-  c.poly(n.gates[4][0], an_y[0] - pe, n.gates[4][1], ny0)
-  c.m1(g[2] - hw - e, an_y[0], ni.cols[0] + hw, an_y[1])
-
-  # B: gate pad (shifted right), P2 source, N4 source column; the XOR B gate rises on
-  # to the B poly lane.
-  bx = g[0] + s["b_pad_shift"]
-  c.poly(n.gates[2][0], py1, n.gates[2][1], [b_y[1], bl[1]].max)
-  pad.call(bx, b_y, n.gates[2])
-  pb_lo, = p.contact(2)
-  b_lo, = n.contact(5)
-  c.m1(xs[2] - hw, pb_lo, xs[2] + hw, b_y[1])
-  c.m1(bx - hw - e, b_y[0], xs[3] + hw, b_y[1])
-  c.pin("B", xs[3] - hw, b_lo, xs[3] + hw, b_y[1])
-
-  # A: P3 source column (from the gap wire up), gate pad on N2/P2, inverter gate pad.
-  a1 = g[1] + s["a_pad_shift"]
-  ai = gi - s["a_pad_shift_inv"]
-  c.poly(n.gates[3][0], py1, n.gates[3][1], a_y[1])
-  c.poly(ni.gates[0][0], pi.y1, ni.gates[0][1], a_y[1])
-  pad.call(a1, a_y, n.gates[3])
-  pad.call(ai, a_y, ni.gates[0])
-  p.contact(0)
-  c.m1(xs[0] - hw, g0m, xs[0] + hw, a_y[1])
-  c.m1(xs[0] - hw, a_y[0], ai + hw + e, a_y[1])
+  # ---- XOR (macros/lib/xorcore.rb); its B gate rises on to the B poly lane, its A
+  # column comes down to the A gap wire ----
+  core.devices
+  core.output("S")
+  core.b_net(bl[1])
+  core.a_net(a_from: g0m, pin: false)
   Utpix.write(c, $out)
 end
