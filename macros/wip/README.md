@@ -1,0 +1,14 @@
+# Work in progress: hand layouts not yet in the library
+
+A macro here is kit-DRC clean and LVS-matches its hand CDL (cells/CELL/), but is not at
+`macros/FAMILY.rb`, so `ut build --all` and every check skip it. Check one with the kit's
+DRC/LVS by building it into a folder of its own (klayout -zz -r macros/wip/X.rb -rd
+cell=CELL -rd out=DIR/CELL.gds, then utpix.checks.drc_layout / lvs_one with gds_dir=DIR).
+Promote by moving it to macros/ with `require_relative "lib/utpix"`.
+
+| macro | cell | sites | why not promoted yet |
+|---|---|---|---|
+| dffr.rb | ut_dffr_1 | 22 | ut verify / ut char have no sequential benches |
+| fa20.rb | ut_fa_hfa20t_1 | 15 | extracted verify fails at slow on S (the paper's unbuffered sum path) |
+| mirror.rb | ut_fa_mirror28t_1 | 19 | ready: needs char, LEF, datasheet, allcells, then CI |
+| fa17.rb | ut_fa_hfa17t_1 | 16 | extracted verify at slow: S late, one CO state at 1.012 V |
