@@ -7,7 +7,7 @@ set out $::env(OUT_DIR)
 set_thread_count $::env(THREADS)
 
 read_lef $TECH_LEF
-read_lef $SITE_LEF
+if {$SITE_LEF ne ""} { read_lef $SITE_LEF }
 read_lef $SC_LEF
 read_liberty $LIB
 read_verilog $::env(NETLIST)
@@ -33,6 +33,14 @@ place_pins -hor_layers $IO_LAYER_H -ver_layers $IO_LAYER_V -min_distance 2 -min_
 global_placement -density $::env(PLACE_DENSITY) -skip_io
 place_pins -hor_layers $IO_LAYER_H -ver_layers $IO_LAYER_V -min_distance 2 -min_distance_in_tracks
 global_placement -density $::env(PLACE_DENSITY)
+# Electrical repair as ORFS does after placement: buffer high-fanout nets and fix the
+# Liberty's max slew / max capacitance (placement-estimated wires). No CTS: the clock
+# stays ideal in STA, for every library alike.
+# Wire RC per um for that estimate: the kit ORFS platform's correlated average (setRC.tcl).
+set_wire_rc -signal -resistance 2.07259E-03 -capacitance 1.73072E-04
+set_wire_rc -clock -resistance 2.48603E-03 -capacitance 1.44812E-04
+estimate_parasitics -placement
+repair_design
 detailed_placement
 optimize_mirroring
 check_placement -verbose

@@ -14,3 +14,7 @@ report_check_types -max_slew -max_capacitance -violators
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_tns -digits 4
+# Power: OpenSTA's default activity (inputs toggle 0.1 per clock period), the Liberty's
+# internal, switching (RCX capacitance) and leakage power.
+set_power_activity -input -activity 0.1
+report_power -digits 6

@@ -8,12 +8,22 @@ yosys -import
 read_liberty -lib $LIB
 foreach f $::env(VERILOG_FILES) { read_verilog -defer $f }
 hierarchy -check -top $::env(DESIGN)
-synth -flatten -top $::env(DESIGN)
+synth -flatten -top $::env(DESIGN) -run :fine
+# Full adders onto the library's own cell where the platform has one (as ORFS does).
+if {$ADDER_MAP ne ""} {
+  extract_fa
+  techmap -map $ADDER_MAP
+  techmap
+  opt -fast -purge
+}
+synth -flatten -top $::env(DESIGN) -run fine:
 opt_clean -purge
-# No flip-flop in the library yet: no dfflibmap. Fail loudly if a flop was inferred.
-select -assert-none t:\$_DFF* t:\$_SDFF* t:\$_DLATCH* t:\$dff t:\$adff
 set dont [list]
 foreach c $DONT_USE { lappend dont -dont_use $c }
+# Flip-flops onto the library's own (its Liberty ff groups); enables and other flop
+# features the library lacks become logic. A flop or latch left unmapped stops here.
+dfflibmap -liberty $LIB {*}$dont
+select -assert-none t:\$_DFF* t:\$_SDFF* t:\$_DLATCH* t:\$dff t:\$adff t:\$_ALDFF*
 abc -liberty $LIB {*}$dont
 opt_clean -purge
 # Constants on cell pins and ports: one tie cell per constant bit.

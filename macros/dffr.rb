@@ -29,7 +29,7 @@
 # around the gate (Act.c 0.23 past it), into room the lanes leave free there.
 # Sizing: w per device (one height per row, the inverters' steps), l, x0 and the offsets
 # documented in cells/ut_dffr_1/sizing.yaml.
-require_relative "../lib/utpix"
+require_relative "lib/utpix"
 
 if defined?($cell)
   s = Utpix.sizing($cell)

@@ -96,6 +96,28 @@ def test_verify_catches_fault(built, fault):
     assert not r.ok
 
 
+@pytest.mark.parametrize("fault", [lambda: faults.swap_labels("ut_dffr_1", "CLK", "D"),
+                                   lambda: faults.cut_wire("ut_dffr_1")], ids=["clk_d_swapped", "inner_wire_cut"])
+def test_clocked_verify_catches_flop_fault(built, fault):
+    d = fault()
+    r = verify_cell("ut_dffr_1", "typ", gds_dir=d, out=d / "verify")
+    assert not r.ok
+
+
+def test_clocked_sequence_covers_reset_in_both_clock_phases_and_every_data_value():
+    from utpix.seq import seq_of, stimulus
+    from utpix.verify import ports
+    q = seq_of("ut_dffr_1", *ports("ut_dffr_1"))
+    events, checks = stimulus(q)
+    clk = sorted(t for t, p, v in events if p == "CLK")
+    high = [(a, b) for a, b in zip(clk[1::2], clk[2::2])]  # (rise, fall) pairs after t = 0
+    resets = [t for t, p, v in events if p == "RN" and v == 0 and t > 0]
+    assert any(any(a < t < b for a, b in high) for t in resets)          # while CLK is high
+    assert any(all(not a < t < b for a, b in high) for t in resets)      # while CLK is low
+    assert {v for t, p, v in events if p == "D"} == {0, 1}
+    assert len(checks) >= 4 * 24
+
+
 def test_ngspice_error_names_the_deck(tmp_path):
     with pytest.raises(SpiceError, match="bad.sp"):
         run(tmp_path / "bad.sp", "* bad\nX1 a b nosuchsubckt\n.tran 1p 1n\n.end\n")

@@ -174,7 +174,7 @@ CHARACTERISERS = {
     "combinational": _plan_combinational,
     "tie": _plan_static,
     "physical": _plan_static,
-    "sequential": _unsupported("sequential"),
+    "sequential": _plan_static,    # utpix.seqchar characterises them after the table decks
     "tristate": _unsupported("tristate"),
 }
 
@@ -182,7 +182,8 @@ CHARACTERISERS = {
 def plan(cell, corner, netlist, work):
     m = model(cell, work / "model")
     jobs = CHARACTERISERS[m.kind](m, corner, netlist, work)
-    jobs.append(Job(cell, "leak", work / "leak" / "deck.sp", leak_deck(m, corner, netlist)))
+    if m.kind != "sequential":
+        jobs.append(Job(cell, "leak", work / "leak" / "deck.sp", leak_deck(m, corner, netlist)))
     return m, jobs
 
 
@@ -193,8 +194,6 @@ def _max_table(tables):
 def assemble(m, corner, netlist, results):
     """The cell's Liberty data from its decks' measures ({job key: measures})."""
     vdd = corner["vdd"]
-    t = template()
-    s = sizing(m.cell)
     leaks = []
     n_states = (1 << len(m.inputs)) if m.kind == "combinational" else 1
     for k in range(n_states):
@@ -203,15 +202,9 @@ def assemble(m, corner, netlist, results):
             raise UtError(f"{m.cell}: leakage of state {k} not measured")
         bits = {n: (k >> b) & 1 for b, n in enumerate(m.inputs)}
         leaks.append({"when": when(bits) if m.inputs else "", "value": -i * vdd * 1e12})
-    cell = {
-        "name": m.cell, "kind": m.kind,
-        "area": round(s["sites"] * t["site"]["width"] * t["site"]["height"], 6),
-        "footprint": footprint(m.cell),
-        "leakage": sum(x["value"] for x in leaks) / len(leaks),
-        "leakage_states": leaks if len(leaks) > 1 else [],
-        "family": s.get("family"),
-        "pins": [],
-    }
+    cell = {**common(m.cell), "kind": m.kind,
+            "leakage": sum(x["value"] for x in leaks) / len(leaks),
+            "leakage_states": leaks if len(leaks) > 1 else [], "pins": []}
     if m.kind == "physical":
         return cell
     # Per arc: 7x7 tables per edge.
@@ -246,6 +239,13 @@ def assemble(m, corner, netlist, results):
                              "rise_range": (min(c["rise"]), max(c["rise"])),
                              "fall_range": (min(c["fall"]), max(c["fall"]))})
     return cell
+
+
+def common(cell):
+    """Name, area, footprint and family: what every kind of cell's Liberty data has."""
+    t, s = template(), sizing(cell)
+    return {"name": cell, "area": round(s["sites"] * t["site"]["width"] * t["site"]["height"], 6),
+            "footprint": footprint(cell), "family": s.get("family")}
 
 
 def timing_groups(m, out, tabs):
@@ -334,7 +334,13 @@ def characterise(cells, corner_name, gds_dir=GDS, out=CHAR, log=print, skip_unsu
     by_cell = {c: {} for c in models}
     for j, r in zip(jobs, res):
         by_cell[j.cell][j.key] = r
-    data = {c: assemble(models[c], corner, nets[c], by_cell[c]) for c in models}
+    data = {c: assemble(models[c], corner, nets[c], by_cell[c]) for c in models if models[c].kind != "sequential"}
+    for c in [c for c in models if models[c].kind == "sequential"]:
+        from .seq import seq_of
+        from .seqchar import char_cell
+        log(f"{c}: sequential tables and constraint bisection")
+        q = seq_of(c, models[c].inputs, models[c].outputs)
+        data[c] = {**common(c), **char_cell(q, corner, nets[c], out / corner_name / c / "seq", log)}
     (out / corner_name).mkdir(parents=True, exist_ok=True)
     for c, d in data.items():
         (out / corner_name / c / "char.json").write_text(json.dumps(d, indent=1))

@@ -85,6 +85,14 @@ def _block(a):
     return block_verb(a.name)
 
 
+def _synth(a):
+    from .synth import synth_verb
+    libs = ["utpix", "sg13g2"] if a.lib == "both" else [a.lib]
+    for lib in libs:
+        synth_verb(a.name, lib)
+    return 0
+
+
 def _compare(a):
     from .compare import compare_verb
     return compare_verb(a.cells, a.corner, a.xor_swap)
@@ -117,6 +125,11 @@ def main(argv=None):
     bl = sub.add_parser("block", help="a block of blocks/NAME through the platform: PnR, kit DRC/LVS, STA")
     bl.add_argument("name")
     bl.set_defaults(fn=_block)
+    sy = sub.add_parser("synth", help="a block of blocks/NAME synthesised, placed and routed with one "
+                        "library; reports/synth_NAME.md side by side")
+    sy.add_argument("name")
+    sy.add_argument("--lib", default="both", help="utpix, sg13g2 or both (default)")
+    sy.set_defaults(fn=_synth)
     cp = sub.add_parser("compare", help="pass-gate cells vs the kit's (reports/compare_kit.md) and the "
                         "ut_xor2_1 A/B swap (reports/xor_ab_swap.md)")
     cp.add_argument("cells", nargs="*", help="cells of compare.PAIRS (default: every laid-out one)")

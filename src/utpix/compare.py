@@ -36,6 +36,10 @@ PAIRS = {
                       ("sg13g2_xnor2_1", {"A": "A", "B": "B", "Y": "XN"})],
     "ut_ha_1": [("sg13g2_xor2_1", {"A": "A", "B": "B", "X": "S"}),
                 ("sg13g2_and2_1", {"A": "A", "B": "B", "X": "CO"})],
+    # Full adders: the kit has none. p = A ^ B, S = p ^ CI, CO = p ? CI : A.
+    "ut_fa_mirror28t_1": [("sg13g2_xor2_1", {"A": "A", "B": "B", "X": "p"}),
+                          ("sg13g2_xor2_1", {"A": "p", "B": "CI", "X": "S"}),
+                          ("sg13g2_mux2_1", {"A0": "A", "A1": "CI", "S": "p", "X": "CO"})],
 }
 RAILS = {"driver": "vdrv", "load": "vld"}
 SWAP_AB = {"A": "B", "B": "A"}

@@ -130,3 +130,14 @@ def device_off(net, out, model, ends, rail):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
     return Path(out)
+
+
+def cut_wire(cell="ut_dffr_1"):
+    """Delete the longest Metal1 wire that is neither a rail nor under a pin: an inner
+    node of the cell loses its route."""
+    def fn(ly, c):
+        pins = db.Region(c.shapes(ly.layer(*layer("Metal1.pin"))))
+        inner = [s for s in c.shapes(ly.layer(*layer("Metal1"))).each()
+                 if pins.interacting(db.Region(s.polygon)).is_empty()]
+        max(inner, key=lambda s: s.dbbox().width() + s.dbbox().height()).delete()
+    return _edit(_copy(f"cut_wire_{cell}"), cell, fn)

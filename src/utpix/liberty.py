@@ -9,6 +9,7 @@ import jinja2
 import numpy as np
 
 from .char import HI, LO, LOADS, REF, SLEWS
+from .seqchar import CSLEWS
 from .spice import corner as corner_of
 from .tech import ROOT, known_cells
 
@@ -45,13 +46,15 @@ def _index(xs):
 
 
 def render_cell(data):
-    return _env().get_template("cell.lib.j2").render(c=fmt(data), slews=_index(SLEWS), loads=_index(LOADS))
+    name = "seq_cell.lib.j2" if data.get("kind") == "sequential" else "cell.lib.j2"
+    return _env().get_template(name).render(c=fmt(data), slews=_index(SLEWS), loads=_index(LOADS),
+                                            cslews=_index(CSLEWS))
 
 
 def render_library(corner_name, cell_texts):
     return _env().get_template("library.lib.j2").render(
         name=lib_name(corner_name), corner=corner_of(corner_name), cells=cell_texts,
-        lo=round(LO * 100), hi=round(HI * 100), slews=_index(SLEWS), loads=_index(LOADS),
+        lo=round(LO * 100), hi=round(HI * 100), slews=_index(SLEWS), loads=_index(LOADS), cslews=_index(CSLEWS),
         max_slew=fmt(SLEWS[-1]), max_load=fmt(LOADS[-1]), default_cap=fmt(0.004),
         ref_slew=fmt(SLEWS[REF[0]]), ref_load=fmt(LOADS[REF[1]]))
 

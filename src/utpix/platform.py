@@ -7,6 +7,7 @@ KLayout tech, its RCX rules from the ORFS platform) are copied in, never committ
 
 Before writing anything it checks the LEF against the GDS (utpix.lef.check_lef): a pin
 that is not on its Metal1 shape stops the flow here, before placement and routing."""
+import re
 import shutil
 from pathlib import Path
 
@@ -55,6 +56,13 @@ def _render(name, **kw):
     return env.get_template(name).render(**kw)
 
 
+def adder_map():
+    """flow/adder_map.v if the library has the full adder it instantiates, else ""."""
+    m = FLOW / "adder_map.v"
+    cell = next(iter(set(re.findall(r"^\s*(ut_\w+)\s", m.read_text(), re.M))))
+    return str(m) if cell in known_cells() else ""
+
+
 def generate(out=PLATFORM, lef=VIEWS_LEF / "utpix.lef", gds_dir=GDS, check=True):
     """Write the platform into `out`; returns its path. UtError if the LEF disagrees
     with the GDS (before any file is written) or a source is missing."""
@@ -98,7 +106,7 @@ def generate(out=PLATFORM, lef=VIEWS_LEF / "utpix.lef", gds_dir=GDS, check=True)
         "config.tcl.j2", dir=out.resolve(), site=site["name"], site_w=site["width"],
         row_h=site["height"], tap=r["tap"], tap_pitch=pitch, fill=r["fill"],
         tiehi=r["tiehi"], tielo=r["tielo"], buf=r["buf"], dont_use=r["dont_use"],
-        rail_width=t["rail"]["width"]))
+        rail_width=t["rail"]["width"], adder_map=adder_map()))
     (out / "make_tracks.tcl").write_text(_render(
         "make_tracks.tcl.j2", x_off=tr["x_offset"], x_pitch=tr["x_pitch"],
         y_off=tr["y_offset"], y_pitch=tr["y_pitch"]))
@@ -110,6 +118,38 @@ def generate(out=PLATFORM, lef=VIEWS_LEF / "utpix.lef", gds_dir=GDS, check=True)
     (out / "tapcell.tcl").write_text(_render(
         "tapcell.tcl.j2", tap=r["tap"], tap_pitch=pitch, pitch_sites=t["tap"]["pitch_sites"],
         site_w=site["width"]))
+    return out
+
+
+KIT_PLATFORM = BUILD / "platform-sg13g2"
+KIT_DONT_USE = ["sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2"]  # as ORFS
+KIT_FILL = ["sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_decap_4", "sg13g2_decap_8"]       # as ORFS
+
+
+def generate_kit(out=KIT_PLATFORM):
+    """The kit's sg13g2_stdcell as a platform for the same flow scripts: its LEF and typ
+    Liberty, the SAME routing tracks as ours (make_tracks.tcl: Metal1 0.42 from 0.21,
+    which also fits the kit's 3.78 rows, Metal2 0.48 from 0), the same PDN with the kit's
+    0.44 followpins, no tap cells (the kit's cells are tapped inside)."""
+    out = Path(out)
+    t = template()
+    ref = pdk_root() / "libs.ref" / "sg13g2_stdcell"
+    srcs = {"tech_lef": ref / "lef" / "sg13g2_tech.lef", "sc_lef": ref / "lef" / "sg13g2_stdcell.lef",
+            "lib": ref / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib", "rcx": orfs_platform() / "rcx_patterns.rules",
+            "cdl": ref / "cdl" / "sg13g2_stdcell.cdl"}
+    for src in srcs.values():
+        if not src.exists():
+            raise UtError(f"kit platform source missing: {src}")
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    tr = t["tracks"]
+    (out / "config.tcl").write_text(_render("kit_config.tcl.j2", dir=out.resolve(), fill=KIT_FILL,
+                                            dont_use=KIT_DONT_USE, **{k: str(v) for k, v in srcs.items()}))
+    (out / "make_tracks.tcl").write_text(_render(
+        "make_tracks.tcl.j2", x_off=tr["x_offset"], x_pitch=tr["x_pitch"], y_off=tr["y_offset"], y_pitch=tr["y_pitch"]))
+    (out / "pdn.tcl").write_text(_render("pdn.tcl.j2", rail_width=0.44, strap_width=1.6,
+                                         strap_pitch=round(40 * 0.48, 3), strap_offset=round(6 * 0.48, 3)))
+    (out / "tapcell.tcl").write_text("# sg13g2_stdcell cells carry their own well ties: no tap cells.\n")
     return out
 
 

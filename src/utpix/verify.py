@@ -224,6 +224,10 @@ def verify_cell(cell, corner_name, gds_dir=None, out=VERIFY, engine="magic"):
     inputs, outputs = ports(cell)
     if not inputs and not outputs:
         return verify_supply(cell, corner, netlist, work)
+    from .logic import model
+    if model(cell, work / "model").kind == "sequential":
+        from .seq import seq_of, verify_seq
+        return verify_seq(cell, corner, netlist, inv, work, seq_of(cell, inputs, outputs))
     return verify_logic(cell, corner, netlist, inv, work)
 
 

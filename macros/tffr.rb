@@ -29,7 +29,7 @@
 #   m2  as dffr: a0 (N) / a1 (P) joined on G2; a1 -> L2 pad -> PT -> m2 gate.
 #   Q   the t4 column (pin). CLK pin: M1 at the right end between the PB and PT pads.
 # Sizing: cells/ut_tffr_1/sizing.yaml.
-require_relative "../lib/utpix"
+require_relative "lib/utpix"
 
 if defined?($cell)
   s = Utpix.sizing($cell)

@@ -17,7 +17,7 @@
 #        reaching the 2.73 track.
 # Sizing: w per device (one height per row), l, x0 and the pad offsets in
 # cells/ut_hitlatch_1/sizing.yaml.
-require_relative "../lib/utpix"
+require_relative "lib/utpix"
 
 if defined?($cell)
   s = Utpix.sizing($cell)

@@ -23,7 +23,7 @@
 # three gates whose slots are widened by 0.085 on each side (CI through the PMOS at
 # N10/P7, sn through the NMOS at N6, ns1 through the NMOS at N9).
 # Sizing: wn, wp (every NMOS / PMOS), l, x0 (CO column), the pad shifts and rooms.
-require_relative "../lib/utpix"
+require_relative "lib/utpix"
 
 if defined?($cell)
   s = Utpix.sizing($cell)
