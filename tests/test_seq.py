@@ -78,3 +78,67 @@ def test_a_sequential_cell_without_its_state_machine_is_refused(monkeypatch):
     monkeypatch.setattr(seq, "sizing", lambda cell: {"family": "x"})
     with pytest.raises(UtError, match="seq"):
         seq_of(CELL, ["CLK", "D", "RN"], ["Q"])
+
+
+@pytest.mark.skipif(CELL not in known_cells(), reason="no flip-flop in the library")
+@pytest.mark.parametrize("corner_name", ["typ", "slow"])
+def test_eight_extracted_flops_shift_a_random_pattern(built, corner_name):
+    """Issue 7: a random pattern through a chain of 8 extracted ut_dffr_1 (Q to D, no
+    buffers), D driven through two ut_inv_1, CLK ideal (50 ps edges, as STA's ideal clock),
+    RN low for the first period. Every Q at the end of every period is the pattern delayed."""
+    import random
+
+    from utpix.seq import pwl_events
+    from utpix.spice import render
+    from utpix.verify import driver, xline
+    c = corner(corner_name)
+    vdd, period, n = c["vdd"], 4e-9, 16
+    pex = WORK / "pex"
+    net, inv = extract(CELL, pex), driver(pex, "magic")
+    rng = random.Random(11)
+    bits = [rng.randint(0, 1) for _ in range(n)]
+    d_ev = [(0.0, 0)] + [((k + 1) * period, b) for k, b in enumerate(bits)]
+    clk_ev = [(0.0, 0)] + [e for k in range(n) for e in (((k + 1.5) * period, 1), ((k + 1.9) * period, 0))]
+    sources = [("D", pwl_events(d_ev, vdd)), ("CLK", pwl_events(clk_ev, vdd, 50e-12)),
+               ("RN", pwl_events([(0.0, 0), (0.5 * period, 1)], vdd))]
+    inst = [xline("d1", "ut_inv_1", inv, {"A": "src_D", "Y": "mid", "VDD": "vddd", "VSS": "vss"}),
+            xline("d2", "ut_inv_1", inv, {"A": "mid", "Y": "q_", "VDD": "vddd", "VSS": "vss"}),
+            "Vtie_clk clk src_CLK 0", "Vtie_rn rn src_RN 0"]  # ideal: 0 V links
+    for k in range(8):
+        inst.append(xline(f"f{k}", CELL, net, {"CLK": "clk", "D": f"q_{k - 1}" if k else "q_", "RN": "rn",
+                                               "Q": f"q_{k}", "VDD": "vdd", "VSS": "vss"}))
+    inst += [xline(f"l{k}", "ut_inv_1", inv, {"A": "q_7", "Y": f"ld{k}", "VDD": "vdd", "VSS": "vss"}) for k in range(4)]
+    meas = [f".measure tran v_{m}_{k} FIND v(q_{k}) AT={(m + 1.85) * period:.4e}" for m in range(n) for k in range(8)]
+    text = render("logic.sp.j2", cell=CELL, corner=c, includes=[net, inv], sources=sources, supplies=[],
+                  instances=inst, measures=meas, step="5p", tstop=f"{(n + 2) * period:.4e}")
+    m = run(WORK / f"shift8_{corner_name}" / "shift8.sp", text)
+    bad = []
+    for cyc in range(n):
+        for k in range(8):
+            want = bits[cyc - k] if cyc >= k else 0
+            v = m.get(f"v_{cyc}_{k}")
+            if v is None or abs(v - want * vdd) > 0.05 * vdd:
+                bad.append((cyc, k, want, v))
+    assert not bad, bad[:5]
+    assert len(set(bits)) == 2
+
+
+@pytest.mark.skipif("ut_colbuf_2" not in known_cells(), reason="no tri-state cell in the library")
+def test_a_driver_that_never_releases_the_column_fails_verify(built, tmp_path):
+    """The extracted ut_colbuf_2 wrapped so that its enable pin sees VSS: it drives in every
+    state, and the high-Z states (the second driver behind R_OTHER) must fail."""
+    from utpix.netlist import subckt_pins
+    from utpix.tristate import verify_tristate
+    from utpix.verify import driver
+    cell = "ut_colbuf_2"
+    pex = WORK / "pex"
+    net, inv = extract(cell, pex), driver(pex, "magic")
+    pins = subckt_pins(net, cell)
+    wrapped = tmp_path / "always_on.spice"
+    inner = " ".join("VSS" if p == "EN_N" else p for p in pins)
+    wrapped.write_text(net.read_text().replace(f".subckt {cell} ", f".subckt {cell}_real ", 1)
+                       + f"\n.subckt {cell} {' '.join(pins)}\nXreal {inner} {cell}_real\n.ends\n")
+    good = verify_tristate(cell, corner("typ"), net, inv, tmp_path / "good")
+    bad = verify_tristate(cell, corner("typ"), wrapped, inv, tmp_path / "bad")
+    assert good.ok, good.errors
+    assert not bad.ok and all("high-Z" in e for e in bad.errors), bad.errors

@@ -7,35 +7,38 @@
 *          xo = 1 -> cin through N11 (gate xo) / P11 (gate xn).
 *   Carry: xn = 1 -> ab through N12 (gate xn) / P12 (gate xo);
 *          xo = 1 -> cb through N13 (gate xo) / P13 (gate xn).
-* Drive "x2": the data inverters and the TGs use the widest devices of the 3.36 um row
-* (0.74/1.12); one TG in series with a 0.74/1.12 inverter, so the pull strength is below
-* two ut_inv_1 (see reports/topologies.md). Hand-written.
+* Widths from the layout (sizing.yaml, 21 sites, macros/wip/fa26.rb): one NMOS of 0.50
+* everywhere (a Metal1 lane and a poly lane below the strips); the XOR-XNOR's PMOS as in
+* ut_fa_hfa22t_1 (0.63, P4/P5 1.00, P2/P3 0.92); right of the core one PMOS height of
+* 0.92 for P7..P13 (the lane T1 above it carries cb, the CI pin pad reaches the 2.73
+* track). Drive "x2" is the requested name: S and CO come through one TG after a
+* 0.50/0.92 inverter, weaker than one ut_inv_1 (see reports/topologies.md). Hand-written.
 .SUBCKT ut_fa_hfanb26t_2 A B CI S CO VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
-MN1 an A VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MP1 an A VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
-MN2 xo A nd1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN3 nd1 B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN1 an A VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP1 an A VDD VDD sg13_lv_pmos m=1 w=0.63u l=0.13u ng=1
+MN2 xo A nd1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN3 nd1 B VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MN4 xo an B VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MP2 xo A B VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MP3 xo B A VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MP4 pu1 B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MP5 xn A pu1 VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN5 xn A B VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MN6 xn B A VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP6 xn an B VDD sg13_lv_pmos m=1 w=0.74u l=0.13u ng=1
-MN7 ab an VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP7 ab an VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN8 cin CI VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP8 cin CI VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN9 cb cin VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP9 cb cin VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN10 S xn cb VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP10 S xo cb VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN11 S xo cin VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP11 S xn cin VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN12 CO xn ab VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP12 CO xo ab VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN13 CO xo cb VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP13 CO xn cb VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP2 xo A B VDD sg13_lv_pmos m=1 w=0.92u l=0.13u ng=1
+MP3 xo B A VDD sg13_lv_pmos m=1 w=0.92u l=0.13u ng=1
+MP4 pu1 B VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MP5 xn A pu1 VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MN5 xn A B VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN6 xn B A VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP6 xn an B VDD sg13_lv_pmos m=1 w=0.63u l=0.13u ng=1
+MN7 ab an VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP7 ab an VDD VDD sg13_lv_pmos m=1 w=0.92u l=0.13u ng=1
+MN8 cin CI VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP8 cin CI VDD VDD sg13_lv_pmos m=1 w=0.92u l=0.13u ng=1
+MN9 cb cin VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP9 cb cin VDD VDD sg13_lv_pmos m=1 w=0.92u l=0.13u ng=1
+MN10 S xn cb VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP10 S xo cb VDD sg13_lv_pmos m=1 w=0.92u l=0.13u ng=1
+MN11 S xo cin VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP11 S xn cin VDD sg13_lv_pmos m=1 w=0.92u l=0.13u ng=1
+MN12 CO xn ab VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP12 CO xo ab VDD sg13_lv_pmos m=1 w=0.92u l=0.13u ng=1
+MN13 CO xo cb VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP13 CO xn cb VDD sg13_lv_pmos m=1 w=0.92u l=0.13u ng=1
 .ENDS

@@ -14,8 +14,9 @@ Method (stated in every Liberty header too):
   the reference point REF of the pin's first arc; the range over all points and arcs.
 - Leakage: VDD * static VDD current per input state (one cell copy per state), and the
   mean as cell_leakage_power.
-Cells are modelled by utpix.logic (kind, truth table from Icarus, arcs). Sequential and
-tri-state cells are extension points: CHARACTERISERS has no entry for them yet."""
+Cells are modelled by utpix.logic (kind, truth table from Icarus, arcs). Sequential cells
+are characterised by utpix.seqchar and tri-state cells by utpix.tristate (their docstrings
+state their methods)."""
 import json
 import os
 import re
@@ -161,28 +162,21 @@ def _plan_static(m, corner, netlist, work):
     return []
 
 
-def _unsupported(kind):
-    def plan(m, corner, netlist, work):
-        raise UtError(f"{m.cell}: {kind} cells are not characterised yet (extension point: "
-                      f"utpix.char.CHARACTERISERS['{kind}'])")
-    return plan
-
-
-# Kind -> planner of its decks. Sequential (setup/hold, clock-to-Q, min pulse width) and
-# tri-state (three_state enable/disable arcs) cells add their planners and assemblers here.
+# Kind -> planner of its table decks. Sequential cells (utpix.seqchar) and tri-state cells
+# (utpix.tristate) are characterised by their own modules after these decks.
 CHARACTERISERS = {
     "combinational": _plan_combinational,
     "tie": _plan_static,
     "physical": _plan_static,
     "sequential": _plan_static,    # utpix.seqchar characterises them after the table decks
-    "tristate": _unsupported("tristate"),
+    "tristate": _plan_static,      # utpix.tristate characterises them after the table decks
 }
 
 
 def plan(cell, corner, netlist, work):
     m = model(cell, work / "model")
     jobs = CHARACTERISERS[m.kind](m, corner, netlist, work)
-    if m.kind != "sequential":
+    if m.kind not in ("sequential", "tristate"):
         jobs.append(Job(cell, "leak", work / "leak" / "deck.sp", leak_deck(m, corner, netlist)))
     return m, jobs
 
@@ -297,7 +291,7 @@ def cells_of(names, all_cells):
     return cells
 
 
-def characterise(cells, corner_name, gds_dir=GDS, out=CHAR, log=print, skip_unsupported=False):
+def characterise(cells, corner_name, gds_dir=GDS, out=CHAR, log=print):
     """Characterise `cells` at one corner; returns {cell: Liberty data}. Nothing is written
     to views/ here. Extraction and all decks run in parallel processes (pmap)."""
     corner = corner_of(corner_name)
@@ -307,16 +301,9 @@ def characterise(cells, corner_name, gds_dir=GDS, out=CHAR, log=print, skip_unsu
         raise UtError(f"no layout for {', '.join(missing)} in {gds_dir}: run `ut build --all` first")
     nets = dict(zip(cells, pmap(lambda c: extract(c, out / "pex", gds_dir), cells)))
     log(f"extracted {len(cells)} cells into {out / 'pex'}")
-    models, jobs, skipped = {}, [], []
+    models, jobs = {}, []
     for c in cells:
-        try:
-            models[c], js = plan(c, corner, nets[c], out / corner_name / c)
-        except UtError as e:
-            if skip_unsupported and "extension point" in str(e):
-                log(f"skip {c}: {e}")
-                skipped.append(c)
-                continue
-            raise
+        models[c], js = plan(c, corner, nets[c], out / corner_name / c)
         jobs += js
     left = {c: sum(j.cell == c for j in jobs) for c in models}
     lock = threading.Lock()
@@ -334,7 +321,12 @@ def characterise(cells, corner_name, gds_dir=GDS, out=CHAR, log=print, skip_unsu
     by_cell = {c: {} for c in models}
     for j, r in zip(jobs, res):
         by_cell[j.cell][j.key] = r
-    data = {c: assemble(models[c], corner, nets[c], by_cell[c]) for c in models if models[c].kind != "sequential"}
+    data = {c: assemble(models[c], corner, nets[c], by_cell[c]) for c in models
+            if models[c].kind not in ("sequential", "tristate")}
+    for c in [c for c in models if models[c].kind == "tristate"]:
+        from .tristate import liberty_data
+        log(f"{c}: tri-state tables")
+        data[c] = {**common(c), **liberty_data(c, corner, nets[c], out / corner_name / c / "tri", log)}
     for c in [c for c in models if models[c].kind == "sequential"]:
         from .seq import seq_of
         from .seqchar import char_cell
@@ -368,7 +360,7 @@ def char_verb(names, all_cells, corner_name, log=print):
     corner_of(corner_name)
     cells = cells_of(names, all_cells)
     t0 = time.monotonic()
-    data = characterise(cells, corner_name, log=log, skip_unsupported=all_cells)
+    data = characterise(cells, corner_name, log=log)
     paths, missing = liberty.write(data, corner_name)
     for p in paths:
         log(f"wrote {p.relative_to(liberty.ROOT)}")

@@ -46,7 +46,7 @@ def _index(xs):
 
 
 def render_cell(data):
-    name = "seq_cell.lib.j2" if data.get("kind") == "sequential" else "cell.lib.j2"
+    name = "seq_cell.lib.j2" if data.get("kind") in ("sequential", "tristate") else "cell.lib.j2"
     return _env().get_template(name).render(c=fmt(data), slews=_index(SLEWS), loads=_index(LOADS),
                                             cslews=_index(CSLEWS))
 

@@ -2,9 +2,9 @@
 Verilog model, views/verilog/CELL.v), the Liberty function of each output and the timing
 arcs with the side-input states that sensitise them.
 
-Kinds: physical (no ports: fill, tap, decap), tie (outputs only), combinational, and
-the extension points sequential and tristate, recognised from the model so that they are
-refused clearly instead of characterised wrongly."""
+Kinds: physical (no ports: fill, tap, decap), tie (outputs only), combinational,
+sequential and tristate, recognised from the model; the last two get kind and ports here
+and their behaviour from the sizing file (utpix.seq, utpix.tristate)."""
 import re
 from dataclasses import dataclass, field
 

@@ -10,7 +10,8 @@ that captures it (data settle at 1.0 ns).
   transition 20-80 %, internal energy = VDD energy of the edge window minus static current
   minus C_load * VDD^2 per rising output, booked on the first output that switches.
 - Input pins: capacitance (source charge during the ramp / VDD) and the energy of an edge
-  that switches no output (pin internal_power over the input slew), at every slew index.
+  that switches no output (pin internal_power over the input slew), at every slew index;
+  the clock of a cell whose every edge changes state (a T flop) toggles under reset.
 - Constraints by parallel bisection: one deck holds POINTS copies at offsets spread over
   the bracket plus a reference copy at a relaxed offset; a copy passes when its output
   settles (within SETTLED of the rail 1.5 ns after the edge) at the value of a correct capture and,
@@ -34,6 +35,7 @@ from .verify import xline
 
 CSLEWS = (SLEWS[1], SLEWS[3], SLEWS[5])     # constraint table indices (ns)
 FAST = 0.02         # ns, slew of the preparation edges
+RELEASE = 0.2       # ns, where the reset pin of a copy lets go
 TC = 2.8            # ns, 50 % point of the clock edge (or pulse) under test
 TEND = TC + 1.5     # ns, where a constraint copy's output is read
 TMAX_C = "5p"       # max time step of constraint and pin decks (offsets set the resolution)
@@ -52,10 +54,12 @@ def ramp(slew):
 
 
 def pwl(evs, slew, vdd):
-    """PWL text of [(t50 ns, bit)] (the first at t = 0): linear ramps centred on t50."""
-    r = ramp(slew)
+    """PWL text of [(t50 ns, bit[, slew])] (the first at t = 0): linear ramps centred on
+    t50, of the event's own slew or else `slew`."""
     pts, last = [(0.0, evs[0][1])], evs[0][1]
-    for t, v in evs[1:]:
+    for e in evs[1:]:
+        t, v = e[0], e[1]
+        r = ramp(e[2] if len(e) > 2 else slew)
         if v != last:
             pts += [(t - r / 2, last), (t + r / 2, v)]
             last = v
@@ -98,19 +102,19 @@ class Copy:
         r0 = reset_state(q)
         idle = {p: 1 - a for p, a in q.asyncs}
         for p, a in q.asyncs:
-            self.ev[p] = [(0.0, a if (p, a) == (q.clear or q.preset) else 1 - a), (0.2, 1 - a)]
+            self.ev[p] = [(0.0, a if (p, a) == (q.clear or q.preset) else 1 - a), (RELEASE, 1 - a, FAST)]
         if q.clock:
             self.ev[q.clock] = [(0.0, 0)]
         prep = {}
         if iq != r0:
             if q.clock:
                 prep = capture(q, r0, iq)
-                self.ev[q.clock] += [(0.5, 1), (0.8, 0)]
+                self.ev[q.clock] += [(0.5, 1, FAST), (0.8, 0, FAST)]
             else:
                 other = q.preset if q.clear else q.clear
-                self.ev[other[0]] += [(0.4, other[1]), (0.7, 1 - other[1])]
+                self.ev[other[0]] += [(0.4, other[1], FAST), (0.7, 1 - other[1], FAST)]
         for p in q.data:
-            self.ev[p] = [(0.0, prep.get(p, 0)), (1.0, (data or {}).get(p, prep.get(p, 0)))]
+            self.ev[p] = [(0.0, prep.get(p, 0)), (1.0, (data or {}).get(p, prep.get(p, 0)), FAST)]
         self.idle = idle
 
     def at(self, pin, t, v, slew=None):
@@ -223,7 +227,13 @@ def pin_plan(q, corner, netlist, pin):
     for k, s in enumerate(SLEWS):
         r = ramp(s)
         if pin == q.clock:
-            c = Copy(q, r0, capture(q, r0, r0)).at(pin, t1 + r / 2, 1, s).at(pin, t2 + r / 2, 0)
+            try:
+                c = Copy(q, r0, capture(q, r0, r0))
+            except UtError:     # every edge changes the state (a T flop): hold the reset pin
+                c = Copy(q, r0)
+                rp, a = q.clear or q.preset
+                c.ev[rp] = [(0.0, a)]
+            c.at(pin, t1 + r / 2, 1, s).at(pin, t2 + r / 2, 0)
         elif pin in dict(q.asyncs):
             a = dict(q.asyncs)[pin]
             state = 0 if q.clear and pin == q.clear[0] else 1
@@ -296,12 +306,11 @@ def trial(q, kind, pin, edge, rs, cs, x):
         v = capture(q, r0, 1 - r0)
         if edge == "high":
             c = Copy(q, r0, v).at(clk, TC, 1, s).at(clk, TC + x, 0)
-        else:
+        else:   # CLK rises at 0.5 while the reset pin still holds the state, low pulse before TC
             c = Copy(q, r0, v)
-            hold = capture(q, r0, r0)
-            for p in q.data:
-                c.ev[p][0] = (0.0, hold[p])
-            c.ev[clk] = [(0.0, 0), (0.5, 1), (TC - x, 0), (TC, 1), (TC + 1.2, 0)]
+            rp, a = q.clear or q.preset
+            c.ev[rp] = [(0.0, a), (0.9, 1 - a, FAST)]
+            c.ev[clk] = [(0.0, 0), (0.5, 1, FAST), (TC - x, 0), (TC, 1), (TC + 1.2, 0)]
             c.slew[clk] = s
         o = watch(q, v, r0, 1 - r0)
         return c, clk, "rise", o, q.out(o, 1 - r0, v), True
@@ -367,7 +376,9 @@ def bisect(q, corner, netlist, specs, work, log=print):
             if not fails:
                 done[s] = xs[0]
             elif fails[-1] == len(xs) - 1:
-                raise UtError(f"{q.cell}: {s} fails across its whole span {SPAN[s[0]]} ns")
+                if rnd == 0:
+                    raise UtError(f"{q.cell}: {s} fails across its whole span {SPAN[s[0]]} ns")
+                done[s] = brackets[s][1]   # marginal: keep the end that passed last round
             else:
                 brackets[s] = (xs[fails[-1]], xs[fails[-1] + 1])
         log(f"  {q.cell}: bisection round {rnd + 1}/{ROUNDS} ({len(live)} searches)")

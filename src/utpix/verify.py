@@ -92,7 +92,7 @@ def expected(cell, inputs, outputs, states, work):
         if p.returncode != 0:
             raise UtError(f"icarus failed on {cell}: {p.stderr}")
     lines = [l for l in p.stdout.split() if re.fullmatch(r"[01xz]+", l)]
-    return [{o: int(line[i]) for i, o in enumerate(outputs)} for line in lines]
+    return [{o: int(line[i]) if line[i] in "01" else line[i] for i, o in enumerate(outputs)} for line in lines]
 
 
 def xline(name, subckt, netlist, conn):
@@ -225,7 +225,11 @@ def verify_cell(cell, corner_name, gds_dir=None, out=VERIFY, engine="magic"):
     if not inputs and not outputs:
         return verify_supply(cell, corner, netlist, work)
     from .logic import model
-    if model(cell, work / "model").kind == "sequential":
+    kind = model(cell, work / "model").kind
+    if kind == "tristate":
+        from .tristate import verify_tristate
+        return verify_tristate(cell, corner, netlist, inv, work)
+    if kind == "sequential":
         from .seq import seq_of, verify_seq
         return verify_seq(cell, corner, netlist, inv, work, seq_of(cell, inputs, outputs))
     return verify_logic(cell, corner, netlist, inv, work)

@@ -17,7 +17,7 @@
 #   Z   c1 column, with a stub in the gap onto the 0.96 track.
 # Sizing: w per device (one height per strip), l, x0 and the pin stubs in
 # cells/ut_colbuf_2/sizing.yaml.
-require_relative "../lib/utpix"
+require_relative "lib/utpix"
 
 if defined?($cell)
   s = Utpix.sizing($cell)
