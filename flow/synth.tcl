@@ -11,7 +11,8 @@ hierarchy -check -top $::env(DESIGN)
 synth -flatten -top $::env(DESIGN) -run :fine
 # Full adders onto the library's own cell where the platform has one (as ORFS does).
 if {$ADDER_MAP ne ""} {
-  extract_fa
+  techmap
+  extract_fa -fa
   techmap -map $ADDER_MAP
   techmap
   opt -fast -purge

@@ -11,10 +11,11 @@
 # right of it. Horizontal levels and what runs on them (left to right):
 #   T   poly above the PMOS caps: A (all four A gates; A pin: a tall L1 pad on N4).
 #   L1  Metal1 gate pads above the PMOS: CI (N3 pad to the nc1/pc1 column), CI (from
-#       the slot-15 passage to the N12 pad), B (N11 pad to the N8 pad).
+#       the slot-15 passage to the N12 pad), B (N11 pad to the N8 pad, its pin, with
+#       a via landing pad hanging down into the PMOS area on x track 15).
 #   pj  Metal1 below the PMOS contacts: pc2 link, CI (its pin), ps1 link.
 #   gp  Metal1 and gate pads in the gap: con (N13 pad to the con column), B (N2 pad to
-#       the N11 pad, its pin), con (to the N6 pad), sn (to the N14 pad).
+#       the N11 pad), con (to the N6 pad), sn (to the N14 pad).
 #   nj  Metal1 above the NMOS contacts: nc2 link, con (con column to column 20), sn,
 #       ns1 link.
 #   bt  Metal1 below the NMOS (no gate pads here): sn and ns1 into their passages.
@@ -205,13 +206,23 @@ if defined?($cell)
   hline.call(x[15] - hw, p17 + hw + e, l1)
 
   # ---- B: Bt band (gates 5, 13); gap pad on 13, gap wire to the pad on 19; L1 pad on
-  # 19, L1 to the pad on 25.
+  # 19, L1 to the pad on 25. The pin is the L1 wire with a via landing hanging below it
+  # on an x track in the free PMOS area between the sn column and column 28 (the gap
+  # wire is boxed in by nj and pj and has no Via1 room).
   p13 = gpad.call(13, x[13], gp)
   p19g = gpad.call(19, x[19] - s["pad_shift"], gp)
-  c.pin("B", p13 - hw - e, gp[0], p19g + hw + e, gp[1])
+  hline.call(p13 - hw - e, p19g + hw + e, gp)
   p19 = gpad.call(19, x[19] + s["pad_shift"], l1)
   p25 = gpad.call(25, x[25], l1)
-  hline.call(p19 - hw - e, p25 + hw + e, l1)
+  bx = s["b_pad_track"] * t["tracks"]["x_pitch"] + t["tracks"]["x_offset"]
+  by = t["tracks"]["y_offset"] + s["b_pad_row"] * t["tracks"]["y_pitch"]
+  bh = s["b_pad_half"]
+  raise "B pad off the L1 wire" if bx - bh < p19 - hw - e - 1e-6 || bx + bh > p25 + hw + e + 1e-6
+  c.box("Metal1", p19 - hw - e, l1[0], p25 + hw + e, l1[1])
+  c.box("Metal1.pin", p19 - hw - e, l1[0], p25 + hw + e, l1[1])
+  c.box("Metal1", bx - bh, by - bh, bx + bh, l1[1])
+  c.box("Metal1.pin", bx - bh, by - bh, bx + bh, l1[1])
+  c.top.shapes(c.layer("Metal1.text")).insert(RBA::DText.new("B", RBA::DTrans.new(bx, by)))
 
   # ---- A: T band; pin pad on gate 7 (L1 level, tall so that it meets M1.d).
   p7 = gpad.call(7, x[7] + s["a_pad_shift"], l1)

@@ -142,3 +142,49 @@ def test_a_driver_that_never_releases_the_column_fails_verify(built, tmp_path):
     bad = verify_tristate(cell, corner("typ"), wrapped, inv, tmp_path / "bad")
     assert good.ok, good.errors
     assert not bad.ok and all("high-Z" in e for e in bad.errors), bad.errors
+
+
+@pytest.mark.skipif("ut_cntbit_1" not in known_cells(), reason="no counter bit in the library")
+@pytest.mark.parametrize("corner_name", ["typ", "slow"])
+def test_four_extracted_counter_bits_count_sixteen_steps(built, corner_name):
+    """Issue 7: 4 extracted ut_cntbit_1, CO to the next CI (bit 0's CI tied high), EN and
+    RN through two ut_inv_1, CLK ideal. After reset they count 1 ... 15, 0, then hold for
+    two clocks with EN low. Q3..Q0 and CO3 are checked at the end of every period."""
+    from utpix.seq import pwl_events
+    from utpix.spice import render
+    from utpix.verify import driver, xline
+    cell = "ut_cntbit_1"
+    c = corner(corner_name)
+    vdd, period, n = c["vdd"], 5e-9, 18
+    pex = WORK / "pex"
+    net, inv = extract(cell, pex), driver(pex, "magic")
+    en = [(0.0, 1)] + [((16 + 1) * period, 0)]
+    clk_ev = [(0.0, 0)] + [e for k in range(n) for e in (((k + 1.4) * period, 1), ((k + 1.9) * period, 0))]
+    sources = [("EN", pwl_events(en, vdd)), ("RN", pwl_events([(0.0, 0), (0.5 * period, 1)], vdd)),
+               ("CLK", pwl_events(clk_ev, vdd, 50e-12))]
+    inst = []
+    for p in ("EN", "RN"):
+        inst += [xline(f"d1{p}", "ut_inv_1", inv, {"A": f"src_{p}", "Y": f"mid{p}", "VDD": "vddd", "VSS": "vss"}),
+                 xline(f"d2{p}", "ut_inv_1", inv, {"A": f"mid{p}", "Y": p.lower(), "VDD": "vddd", "VSS": "vss"})]
+    inst.append("Vtie_clk clk src_CLK 0")
+    for k in range(4):
+        inst.append(xline(f"b{k}", cell, net, {"CLK": "clk", "EN": "en", "CI": f"co{k - 1}" if k else "vdd",
+                                                "RN": "rn", "Q": f"q{k}", "CO": f"co{k}", "VDD": "vdd", "VSS": "vss"}))
+    meas = [f".measure tran v_{m}_{k} FIND v(q{k}) AT={(m + 2.35) * period:.4e}" for m in range(n) for k in range(4)]
+    meas += [f".measure tran co_{m} FIND v(co3) AT={(m + 2.35) * period:.4e}" for m in range(n)]
+    text = render("logic.sp.j2", cell=cell, corner=c, includes=[net, inv], sources=sources, supplies=[],
+                  instances=inst, measures=meas, step="5p", tstop=f"{(n + 2.5) * period:.4e}")
+    m = run(WORK / f"count4_{corner_name}" / "count4.sp", text)
+    bad = []
+    for cyc in range(n):
+        count = min(cyc + 1, 16) % 16
+        for k in range(4):
+            want = (count >> k) & 1
+            v = m.get(f"v_{cyc}_{k}")
+            if v is None or abs(v - want * vdd) > 0.05 * vdd:
+                bad.append((cyc, k, want, v))
+        co = 1 if count == 15 and cyc < 16 else 0
+        v = m.get(f"co_{cyc}")
+        if v is None or abs(v - co * vdd) > 0.05 * vdd:
+            bad.append((cyc, "CO3", co, v))
+    assert not bad, bad[:6]

@@ -3,10 +3,10 @@
 // maps onto the library. Constant inputs become ut_tiehi/ut_tielo (Yosys hilomap).
 // ut_tap and ut_fill_* are placed by the flow; ut_decap_4 is not used (see README).
 module allcells (
-  input  a, b, c, d, e,
-  output y_inv, y_buf, y_nand, y_nor, y_aoi, y_xor, y_xnor, y_mux, y_hs, y_hc, y_x2, y_xn2, y_beh1, y_beh2, y_hi, y_lo
+  input  a, b, c, d, e, clk, rn,
+  output y_q, y_t, y_hit, y_col, y_cq, y_cco, y_f26s, y_f26c, y_oai, y_and, y_or, y_nor3, y_fs, y_fc, y_inv, y_buf, y_nand, y_nor, y_aoi, y_xor, y_xnor, y_mux, y_hs, y_hc, y_x2, y_xn2, y_beh1, y_beh2, y_hi, y_lo
 );
-  wire n1, n2, n4, nb2, nand2, nand3, nor2;
+  wire n1, n2, n4, nb2, nand2, nand3, nor2, q1;
 
   ut_inv_1   u_inv1  (.A(a),   .Y(n1));
   ut_inv_2   u_inv2  (.A(n1),  .Y(n2));
@@ -27,6 +27,26 @@ module allcells (
   ut_xorxnor2_1 u_xx (.A(n4), .B(nb2), .X(y_x2), .XN(y_xn2));
   ut_mux2_1  u_mux2  (.A0(nand2), .A1(nor2), .S(n1), .X(y_mux));
 
+  // Gates added for synthesis, and the full adder (also used by the adder map).
+  ut_oai21_1 u_oai   (.A1(a), .A2(nand2), .B1(c), .Y(y_oai));
+  ut_and2_1  u_and2  (.A(b), .B(nor2), .X(y_and));
+  ut_or2_1   u_or2   (.A(d), .B(n1), .X(y_or));
+  ut_nor3_1  u_nor3  (.A(a), .B(e), .C(nand3), .Y(y_nor3));
+  ut_fa_mirror28t_1 u_fa (.A(c), .B(n2), .CI(nb2), .S(y_fs), .CO(y_fc));
+  ut_fa_hfanb26t_2 u_fa26 (.A(n1), .B(nb2), .CI(n4), .S(y_f26s), .CO(y_f26c));
+  // A column driver on an output port (EN_N from an input), and a counter bit.
+  ut_colbuf_2 u_col  (.A(n2), .EN_N(d), .Z(y_col));
+  ut_cntbit_1 u_cnt  (.CLK(clk), .EN(a), .CI(b), .RN(rn), .Q(y_cq), .CO(y_cco));
+  // Sequential: a flop behind a gate, and one inferred from behaviour (dfflibmap).
+  ut_dffr_1  u_dffr  (.CLK(clk), .D(nand2), .RN(rn), .Q(q1));
+  reg q2;
+  always @(posedge clk or negedge rn)
+    if (!rn) q2 <= 1'b0;
+    else q2 <= q1 ^ e;
+  assign y_q = q2;
+  ut_tffr_1  u_tffr  (.CLK(clk), .RN(rn), .Q(y_t));
+  // A hit pulse on e sets the hit latch; rn clears it.
+  ut_hitlatch_1 u_hit (.HIT(e), .RN(rn), .Q(y_hit));
   // Behavioural: mapped by ABC onto the Liberty.
   assign y_beh1 = (a & b) | ~(c & d & e);
   assign y_beh2 = ~(a | e) ^ d;

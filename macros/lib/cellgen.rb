@@ -335,14 +335,25 @@ module Utpix
     end
 
     # Pins need a Metal1 shape over a track point; failing that, the cheapest horizontal
-    # wire on a track level is added (every such wire spans a 0.48 track).
+    # wire on a track level that covers one is added.
     def pin_edge(nt, tree, pres)
       return tree if pin_shape(nt, tree)
+      track = %w[nj gp pj]
+      unless tree.any? { |q| track.include?(q[1]) }
+        # A net held only on pad/contact levels (say a lone top pad) first reaches a
+        # track level by the cheapest path; until this a net so placed could not route.
+        targets = (0...@slots).flat_map { |i| track.select { |l| @vert.include?(l) }.map { |l| [i, l] } }
+        path = dijkstra(tree, targets, nt, pres) or return nil
+        path.each_cons(2) { |a, b| @used[nt] << [a, b] }
+        tree += path[1..]
+        return tree if pin_shape(nt, tree)
+      end
       best = nil
       tree.each do |q|
         next unless %w[nj gp pj].include?(q[1])
         neighbours(q).each do |nb|
           next unless nb[1] == q[1] && (c = cost(nb, nt, pres))
+          next unless on_track?(*edge_rect(q, nb, nt))   # else draw_pins would fail
           best = [c, q, nb] if best.nil? || c < best[0]
         end
       end
@@ -369,8 +380,28 @@ module Utpix
         edges.each { |a, b| draw_edge(a, b, nt) }
       end
       @pads.each { |node, nt| draw_pad(node, nt) }
+      fill_notches
       draw_pins
       c
+    end
+
+    def m1(nt, *r)
+      (@m1 ||= Hash.new { |h, k| h[k] = [] })[nt] << r
+      @cell.m1(*r)
+    end
+
+    # A net's wires can leave a notch narrower than M1.b between its own shapes (a strip
+    # beside a wire on the next slot, joined at one end only); fill each one.
+    def fill_notches
+      dbu = @cell.layout.dbu
+      (@m1 || {}).each_value do |rs|
+        reg = RBA::Region.new
+        rs.each { |x0, y0, x1, y1| reg.insert(RBA::DBox.new(x0, y0, x1, y1).to_itype(dbu)) }
+        reg.merged.notch_check((R["m1_space"] / dbu).round).each do |ep|
+          b = ep.polygon(0).bbox.to_dtype(dbu)
+          @cell.m1(b.left, b.bottom, b.right, b.top)
+        end
+      end
     end
 
     def draw_row(row)
@@ -388,7 +419,7 @@ module Utpix
         s0, s1 = strip(row, i)
         s0, s1 = [0.0, s1] if nt == "VSS"
         s0, s1 = [s0, H] if nt == "VDD"
-        @cell.m1(x(i) - HW, s0, x(i) + HW, s1)
+        m1(nt, x(i) - HW, s0, x(i) + HW, s1)
       end
     end
 
@@ -429,7 +460,7 @@ module Utpix
     end
 
     def draw_edge(a, b, nt)
-      @cell.m1(*edge_rect(a, b, nt))
+      m1(nt, *edge_rect(a, b, nt))
     end
 
     def draw_pad(node, nt)
@@ -437,7 +468,7 @@ module Utpix
       hc = R["cont"] / 2.0
       gy = Y[l]
       @cell.box("Cont", x(i) - hc, gy - hc, x(i) + hc, gy + hc)
-      @cell.m1(*pad_rect(node))
+      m1(nt, *pad_rect(node))
       if l == "gp"
         gates = [i - 1, i + 1].select { |g| g >= 0 && g < @slots && [net(:n, g), net(:p, g)].include?(nt) }
         xs = gates.map { |g| x(g) } + [x(i) - 0.15, x(i) + 0.15]
@@ -465,12 +496,14 @@ module Utpix
 
     # First rectangle of the net that covers a track point (x = k*0.48, y on a track).
     def pin_shape(nt, nodes = nil)
+      rects(nt, nodes).find { |r| on_track?(*r) }
+    end
+
+    def on_track?(x0, y0, x1, y1)
       tr = T["tracks"]
-      rects(nt, nodes).find do |x0, y0, x1, y1|
-        ys = (0...tr["count"]).map { |j| tr["y_offset"] + j * tr["y_pitch"] }.select { |y| y >= y0 - 1e-6 && y <= y1 + 1e-6 }
-        xs = ((x0 - tr["x_offset"]) / tr["x_pitch"]).ceil..((x1 - tr["x_offset"]) / tr["x_pitch"]).floor
-        !ys.empty? && xs.any? { |k| k > 0 && tr["x_offset"] + k * tr["x_pitch"] < @cell.width - 1e-6 }
-      end
+      ys = (0...tr["count"]).map { |j| tr["y_offset"] + j * tr["y_pitch"] }.select { |y| y >= y0 - 1e-6 && y <= y1 + 1e-6 }
+      xs = ((x0 - tr["x_offset"]) / tr["x_pitch"]).ceil..((x1 - tr["x_offset"]) / tr["x_pitch"]).floor
+      !ys.empty? && xs.any? { |k| k > 0 && tr["x_offset"] + k * tr["x_pitch"] < @cell.width - 1e-6 }
     end
   end
 

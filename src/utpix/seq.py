@@ -8,10 +8,12 @@ Liberty terms) and `ut verify` with clocked sequences against the Verilog model.
       preset: "HIT"         # asynchronous preset (IQ -> 1), optional
       outputs: {Q: "IQ"}    # output functions over IQ and the inputs
 
-Verify: a seeded random sequence of input vectors, one per clock period P. Data pins change
-at the start of a period, the clock rises at P/2 and falls at 0.8 P; the asynchronous pins
-change at the start of even periods and while the clock is high (0.6 P) in odd ones, so
-clear and preset act in both clock phases. Icarus runs the same events on the model; the
+Verify: a seeded random sequence of input vectors, one per clock period P (5 ns). Data
+pins change at the start of a period, the clock rises at 0.4 P and falls at 0.9 P; the
+asynchronous pins change at the start of even periods and while the clock is high (0.75 P)
+in odd ones, so clear and preset act in both clock phases. Checks at 0.38, 0.73, 0.88 and
+0.99 P (0.65 ns or more after the event before them; 1.65 ns after a clock edge). Icarus
+runs the same events on the model; the
 extracted cell, driven through two inverters on their own supply and loaded with four
 inverters per output, must match it at every check point (before each clock edge, after
 it, and before each period ends) within SWING of the rails."""
@@ -23,7 +25,7 @@ from .logic import _eval, _parse, _tokens
 from .spice import render, run
 from .tech import UtError, sizing
 
-P_SEQ = 4e-9        # s per clock period in verify
+P_SEQ = 5e-9        # s per clock period in verify
 CYCLES = 32         # periods per verify run
 SEED = 7
 
@@ -95,10 +97,10 @@ def stimulus(q, cycles=CYCLES, period=P_SEQ, seed=SEED):
             ev.append((b, p, rng.randint(0, 1)))
         for p, a in q.asyncs:   # active about one period in four
             level = a if rng.random() < 0.25 else 1 - a
-            ev.append((b + (0.65 * period if (k % 2 and q.clock) else 0.0), p, level))
+            ev.append((b + (0.75 * period if (k % 2 and q.clock) else 0.0), p, level))
         if q.clock:
             ev += [(b + 0.4 * period, q.clock, 1), (b + 0.9 * period, q.clock, 0)]
-            checks += [b + 0.38 * period, b + 0.6 * period, b + 0.88 * period, b + 0.99 * period]
+            checks += [b + 0.38 * period, b + 0.73 * period, b + 0.88 * period, b + 0.99 * period]
         else:
             checks += [b + 0.55 * period, b + 0.98 * period]
     return sorted(ev, key=lambda e: e[0]), checks

@@ -5,7 +5,9 @@ linear ramps; 20-80 % time = the slew), a grounded load on every output. A copy 
 known state: its asynchronous pins active until 0.2 ns (clear -> IQ = 0, else preset -> 1),
 then, if the other state is wanted, a preparation clock edge at 0.5 ns with a data vector
 that captures it (data settle at 1.0 ns).
-- Clock-to-output (timing_type rising_edge) and clear/preset-to-output tables: one deck per
+- Clock-to-output (timing_type rising_edge), clear/preset-to-output tables and, for an
+  output that data pins also move (a counter's carry), those combinational arcs (the
+  clock low, the first state that sensitises them, no `when`): one deck per
   slew index with the seven loads, as the combinational arcs (utpix.char): delay 50-50 %,
   transition 20-80 %, internal energy = VDD energy of the edge window minus static current
   minus C_load * VDD^2 per rising output, booked on the first output that switches.
@@ -175,19 +177,28 @@ def arc_plan(q, corner, netlist, pin, slew):
             for p in q.data:
                 c.at(p, t1 + h + r + 0.5, v0[p])
             copies.append(c)
-        plan = [(t1, r0, 1 - r0, v1), (t2, 1 - r0, r0, v0)]
+        plan = [(t1, r0, 1 - r0, v1, v1, "rise"), (t2, 1 - r0, r0, v0, v0, "rise")]
+    elif pin in q.data:
+        # the clock stays low: the pin moves an output through logic, the state holds
+        t1 = 3.0
+        t2 = t1 + h
+        iq, b0 = sensitising(q, pin)
+        b1 = {**b0, pin: 1}
+        for k in range(len(LOADS)):
+            copies.append(Copy(q, iq, b0).at(pin, t1 + r / 2, 1, slew).at(pin, t2 + r / 2, 0))
+        plan = [(t1, iq, iq, b0, b1, "rise"), (t2, iq, iq, b1, b0, "fall")]
     else:
         t1 = 3.0    # after the preparation edge has settled into the heaviest load at slow
         a = dict(q.asyncs)[pin]
         target = 0 if q.clear and pin == q.clear[0] else 1
         for k in range(len(LOADS)):
             copies.append(Copy(q, 1 - target).at(pin, t1 + r / 2, a, slew).at(pin, t1 + h + r / 2, 1 - a))
-        plan = [(t1, 1 - target, target, {p: 0 for p in q.data})]
+        bits = {p: 0 for p in q.data}
+        plan = [(t1, 1 - target, target, bits, bits, "rise" if a else "fall")]
     meas = []
-    for t, s0, s1, bits in plan:
-        idir = "rise" if pin == q.clock or dict(q.asyncs)[pin] else "fall"
-        switching = [o for o in q.outputs if q.out(o, s0, bits) != q.out(o, s1, bits)]
-        rising = [o for o in switching if q.out(o, s1, bits)]
+    for t, s0, s1, b0, b1, idir in plan:
+        switching = [o for o in q.outputs if q.out(o, s0, b0) != q.out(o, s1, b1)]
+        rising = [o for o in switching if q.out(o, s1, b1)]
         for o in switching:
             edges.append((idir, "rise" if o in rising else "fall", o, t, t + h - 0.05, rising, o == switching[0]))
     for k in range(len(LOADS)):
@@ -196,6 +207,15 @@ def arc_plan(q, corner, netlist, pin, slew):
     pts = [c.point(k, netlist, vdd, LOADS[k], f"{pin} slew {slew} ns, load {LOADS[k]} pF") for k, c in enumerate(copies)]
     tstop = max(e[4] for e in edges) + r + 0.6
     return deck(q, corner, netlist, pts, meas, tstop, f"arcs from {pin} at slew {slew} ns"), edges
+
+
+def sensitising(q, pin):
+    """(IQ, data bits with pin = 0) under which `pin` moves some output: the first found."""
+    for iq, v in itertools.product((0, 1), vectors(q)):
+        b0, b1 = {**v, pin: 0}, {**v, pin: 1}
+        if any(q.out(o, iq, b0) != q.out(o, iq, b1) for o in q.outputs):
+            return iq, b0
+    return None
 
 
 def arc_values(q, corner, edges, m, title):
@@ -287,7 +307,7 @@ def trial(q, kind, pin, edge, rs, cs, x):
         else:
             raise UtError(f"{q.cell}: {pin} never decides the captured state")
         c = Copy(q, iq0, before).at(pin, TC + (-x if kind == "setup" else x), new, cs)
-        c.at(clk, TC, 1, rs).at(clk, TC + 1.2, 0)
+        c.at(clk, TC, 1, rs)   # and high until the end: no edge near TEND
         o = watch(q, after, iq0, nq)
         return c, clk, "rise", o, q.out(o, nq, after), True
     if kind in ("recovery", "removal"):
@@ -296,7 +316,7 @@ def trial(q, kind, pin, edge, rs, cs, x):
         c = Copy(q, r0, v)
         c.ev[pin] = [(0.0, a), (TC + (-x if kind == "recovery" else x), 1 - a)]
         c.slew[pin] = cs
-        c.at(clk, TC, 1, rs).at(clk, TC + 1.2, 0)
+        c.at(clk, TC, 1, rs)   # and high until the end: no edge near TEND
         end = 1 - r0 if kind == "recovery" else r0
         o = watch(q, v, r0, 1 - r0)
         return c, clk, "rise", o, q.out(o, end, v), kind == "recovery"
@@ -310,7 +330,7 @@ def trial(q, kind, pin, edge, rs, cs, x):
             c = Copy(q, r0, v)
             rp, a = q.clear or q.preset
             c.ev[rp] = [(0.0, a), (0.9, 1 - a, FAST)]
-            c.ev[clk] = [(0.0, 0), (0.5, 1, FAST), (TC - x, 0), (TC, 1), (TC + 1.2, 0)]
+            c.ev[clk] = [(0.0, 0), (0.5, 1, FAST), (TC - x, 0), (TC, 1)]
             c.slew[clk] = s
         o = watch(q, v, r0, 1 - r0)
         return c, clk, "rise", o, q.out(o, 1 - r0, v), True
@@ -420,7 +440,8 @@ def char_cell(q, corner, netlist, work, log=print):
     """Liberty data of sequential cell `q` at `corner` (see the module docstring)."""
     work = Path(work)
     vdd = corner["vdd"]
-    arc_pins = ([q.clock] if q.clock else []) + [p for p, _ in q.asyncs]
+    arc_pins = ([q.clock] if q.clock else []) + [p for p, _ in q.asyncs] + \
+        [p for p in q.data if sensitising(q, p)]
     jobs = [("arc", p, si) for p in arc_pins for si in range(len(SLEWS))] + [("pin", p, None) for p in q.inputs]
     plans = {}
     for j in jobs:
@@ -458,7 +479,7 @@ def char_cell(q, corner, netlist, work, log=print):
                         tabs.setdefault(odir, []).append(row)
             if not tabs:
                 continue
-            t = {"pin": p, "type": arc_type(q, p), "sense": arc_sense(q, p, tabs)}
+            t = {"pin": p, "type": arc_type(q, p), "sense": arc_sense(q, p, tabs, o)}
             pw = {"pin": p}
             for odir, rows in tabs.items():
                 t[f"cell_{odir}"], t[f"{odir}_transition"] = _grid(rows, 0), _grid(rows, 1)
@@ -475,12 +496,17 @@ def char_cell(q, corner, netlist, work, log=print):
 def arc_type(q, p):
     if p == q.clock:
         return "rising_edge"
+    if p in q.data:
+        return "combinational"
     return "clear" if q.clear and p == q.clear[0] else "preset"
 
 
-def arc_sense(q, p, tabs):
+def arc_sense(q, p, tabs, o):
     if p == q.clock:
         return None
+    if p in q.data:
+        iq, b0 = sensitising(q, p)
+        return "positive_unate" if q.out(o, iq, {**b0, p: 1}) > q.out(o, iq, b0) else "negative_unate"
     a = dict(q.asyncs)[p]
     out_rises = "rise" in tabs
     return "positive_unate" if bool(a) == out_rises else "negative_unate"

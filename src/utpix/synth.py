@@ -11,23 +11,25 @@ the kit's cells are tapped inside."""
 import json
 import math
 import re
+import shutil
 import time
 from pathlib import Path
 
 from . import block
-from .platform import KIT_PLATFORM, PLATFORM, generate, generate_kit
+from .platform import generate, generate_kit
 from .tech import BUILD, ROOT, UtError, template
 
 LIBS = ("utpix", "sg13g2")
 OUT = BUILD / "synth"
 
 
-def platform_of(lib):
+def platform_of(lib, out):
+    """The library's platform, generated into `out` (one per run: runs may overlap)."""
     if lib not in LIBS:
         raise UtError(f"unknown library '{lib}'. Libraries: {', '.join(LIBS)}", code=2)
     if lib == "utpix":
-        return generate(PLATFORM), template()["site"]["height"]
-    return generate_kit(KIT_PLATFORM), 3.78
+        return generate(out), template()["site"]["height"]
+    return generate_kit(out), 3.78
 
 
 def stat(net):
@@ -67,11 +69,12 @@ def run(name, lib, log=print):
     cfg = block.config(name)
     if "utilisation" not in cfg:
         raise UtError(f"blocks/{name}/block.yaml has no utilisation: not a `ut synth` block", code=2)
-    plat, row_h = platform_of(lib)
+    if lib not in LIBS:
+        raise UtError(f"unknown library '{lib}'. Libraries: {', '.join(LIBS)}", code=2)
     out = OUT / name / lib
-    import shutil
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
+    plat, row_h = platform_of(lib, out / "platform")
     t0 = time.monotonic()
     log(f"{name} / {lib}: synthesis")
     net = block.synth(name, cfg, plat, out)

@@ -55,6 +55,15 @@ grounded loads (0.5, 1.5, 4, 8, 15, 30, 60 fF), with the kit's Liberty units, th
 and operating conditions; method in src/utpix/char.py and in each Liberty header.
 `reports/char_benchmark.md` has its run time.
 
+Sequential and tri-state cells carry their behaviour in Liberty terms in their sizing file
+(`seq:` next_state/clock/clear/preset/outputs; `tristate:` function/three_state).
+`ut verify` runs them with clocked sequences against the Verilog model (src/utpix/seq.py:
+a seeded random sequence, clear/preset in both clock phases) and the tri-state driver on a
+200 fF column against a second driver behind a switch (src/utpix/tristate.py). `ut char`
+adds clock-to-Q, clear/preset, enable/disable and carry arcs, pin power, and setup, hold,
+recovery, removal and minimum pulse widths found by a parallel bisection on the extracted
+cell (src/utpix/seqchar.py states the criteria); the Liberty has ff/latch groups.
+
 ## Transistor sizing (`ut size`)
 
     ut size aoi21_1 --pso --corner typ [--particles 20 --iters 20 --seed 0] [--write]
@@ -87,11 +96,26 @@ numbers: tracks (Metal1 0.42 from 0.21, Metal2 0.48 from 0), Metal1 followpins a
 rail width 0.30 and Metal4 straps, ut_tap columns every tap.pitch_sites sites (at both row
 ends too), fill ut_fill_4/2/1 only, tie cells ut_tiehi/ut_tielo, dont_use tap/fill/decap.
 It runs the LEF-vs-GDS check first and stops on any error. `ut block NAME` then runs
-flow/synth.tcl (Yosys, ABC on the Liberty; no flip-flop yet), flow/pnr.tcl (OpenROAD),
+flow/synth.tcl (Yosys, ABC on the Liberty), flow/pnr.tcl (OpenROAD),
 flow/merge.py (KLayout: routed DEF + cell GDS, the kit's layer map) and the kit's
 run_drc.py (no density) and run_lvs.py (deep, on the flattened block against OpenROAD's
 write_cdl + the hand cell CDLs), and flow/sta.tcl (OpenSTA with RCX parasitics). Results
 in build/blocks/NAME/, a summary in reports/NAME.md; tests/test_allcells.py runs it.
+Yosys maps flip-flops onto the library's own (dfflibmap) and full adders onto
+ut_fa_mirror28t_1 (flow/adder_map.v, when the library has it); OpenROAD repairs max
+slew/capacitance after placement (repair_design); the clock stays ideal (no CTS).
+
+## Against the kit in a real block (`ut synth`)
+
+    ut synth pixcount16     # both libraries (or --lib utpix | --lib sg13g2)
+    ut synth acc16
+
+Library-neutral RTL (blocks/pixcount16: 16 pixels, hit latch + 8-bit counter each, read
+out as one shift chain; blocks/acc16: a 16-bit accumulator) through the same Yosys,
+OpenROAD and OpenSTA scripts with each library: ours, or the kit's sg13g2_stdcell as a
+platform generated from its own files (src/utpix/platform.py generate_kit), the same
+tracks, one clock target (5 ns). Writes reports/synth_BLOCK.md side by side: cells, flops,
+cell area, routed core, utilisation, route violations, slack, power. CI runs acc16.
 
 ## Layout of the tree
 
@@ -101,8 +125,9 @@ in build/blocks/NAME/, a summary in reports/NAME.md; tests/test_allcells.py runs
   `macros/gen.rb` + `macros/lib/cellgen.rb`: cells placed from their CDL (diffusion-sharing
   chains) and routed on Metal1/GatPoly by a negotiated-congestion router (ut_nand3_1,
   ut_aoi21_1). What the 3.36 um Metal1-only row can and cannot route: `reports/layout_limits.md`.
-- Cells with a CDL and a Verilog model but no layout yet (the full adders) are listed
-  at the end of `reports/cells.md`; `ut build --all` and the checks cover the laid-out cells.
+- Cells with a CDL and a Verilog model but no layout in macros/ yet are listed at the end
+  of `reports/cells.md`; hand layouts still in progress live in `macros/wip/` (its README
+  says what each lacks); `ut build --all` and the checks cover the library's cells.
 - `macros/xor.rb`, `xnor.rb`, `xorxnor.rb`, `mux.rb`, `ha.rb`: the pass-gate cells drawn by hand with lanes below
   and above the devices, poly lanes and a poly jog through the gap
   (`reports/layout_limits.md`). Their inputs are not buffered, so the platform keeps them
