@@ -16,7 +16,7 @@
 * predriver instead (NAND/NOR), whose devices are small (0.50/0.60) because they only load
 * the output gates. ng and pg are separate nets from gates with different switching
 * levels (NOR2 low, NAND2 high), which keeps the output pair's crowbar current short.
-* Layout (macros/wip/colbuf.rb, 11 sites): three Activ strips, output | NOR2 + inverter |
+* Layout (macros/colbuf.rb, 11 sites): three Activ strips, output | NOR2 + inverter |
 * NAND2; all predriver gates straight; the output gates are split at the gap (ng below
 * from a gap pad, pg above from a poly lane over the PMOS).
 * Widths as cells/ut_colbuf_2/sizing.yaml: output NMOS 0.74 and PMOS 1.12 per finger (each

@@ -24,7 +24,7 @@
 * D is not buffered (it drives m1 through N1/P1 while CLK = 0, as in a TG latch); Q is
 * the slave loop's inverter output (it also drives the slave feedback TG). QN is not a
 * pin (sb = QN exists inside, but a pin on the loop would add its load to it).
-* Widths as cells/ut_dffr_1/sizing.yaml (layout macros/wip/dffr.rb, 22 sites): NMOS 0.50 and
+* Widths as cells/ut_dffr_1/sizing.yaml (layout macros/dffr.rb, 22 sites): NMOS 0.50 and
 * PMOS 0.60 in the row, the two inverters wider (P7 1.00; N10 0.74 / P10 1.00). The slave
 * NAND2's series order (RN next to sb) is the layout's. Hand-written.
 .SUBCKT ut_dffr_1 CLK D RN Q VDD VSS

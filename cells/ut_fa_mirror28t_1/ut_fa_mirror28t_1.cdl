@@ -5,7 +5,7 @@
 *   sn = !S: pull-down N6 (con) over N7 (A) || N8 (B) || N9 (CI), parallel with the
 *   series stack N10 (A) / N11 (B) / N12 (CI); pull-up the mirror P6-P12.
 *   Output inverters N13/P13 (CO), N14/P14 (S).
-* Series stacks reordered for the layout (macros/wip/mirror.rb, one NMOS and one PMOS
+* Series stacks reordered for the layout (macros/mirror.rb, one NMOS and one PMOS
 * strip): NMOS sn-N11(B)-ns2-N12(CI)-ns3-N10(A)-VSS; PMOS sn-P12(CI)-ps2-P11(B)-ps3-P10(A)-VDD
 * (the reference order is sn-A-B-CI-rail in both). The carry stacks keep their order.
 * Widths from the layout (sizing.yaml, 19 sites): every NMOS 0.51 (the Metal1 level below

@@ -12,7 +12,7 @@
 * Why this topology: no node is ever driven by two sources at once (no ratioed fight, no
 * clock), so the set needs no sizing against a keeper: the minimum HIT pulse is just the
 * loop delay (HIT -> qb -> Q -> N2). Eight devices fill one diffusion strip per row of four
-* straight gates HIT, Q, RN, qb (macros/wip/hitlatch.rb, 6 sites):
+* straight gates HIT, Q, RN, qb (macros/hitlatch.rb, 6 sites):
 *   NMOS: x [HIT] qb [Q] x [RN] VSS [qb] Q      PMOS: VDD [HIT] z [Q] qb [RN] VDD [qb] Q
 * QN is not a pin: qb is the loop node, a pin on it would add its load to the set path.
 * Widths as cells/ut_hitlatch_1/sizing.yaml: NMOS 0.50 (the row height the Q poly lane

@@ -14,7 +14,7 @@
 * sb = 1 (Q = 0); released while CLK = 1 the slave holds s1 = f = 0 (Q stays 0 until the
 * next rising edge); while CLK = 0 the master loads sb = 1, so the first edge after reset
 * gives Q = 1. No node is ever driven by two sources at once.
-* Layout (macros/wip/tffr.rb, 24 sites = 38.7 um2, against 52.6 um2 for the kit's
+* Layout (macros/tffr.rb, 24 sites = 38.7 um2, against 52.6 um2 for the kit's
 * sg13g2_dfrbp_1, which needs its Q_N wired back to D): dffr's row with the master TG strip
 * reversed (f | m1 | sb), so that sb reaches its column from the gap beside the clock
 * inverter; two sites more than ut_dffr_1 for the breaks where the sb, f and RN wires change

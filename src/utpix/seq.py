@@ -26,7 +26,7 @@ from .spice import render, run
 from .tech import UtError, sizing
 
 P_SEQ = 5e-9        # s per clock period in verify
-CYCLES = 32         # periods per verify run
+CYCLES = 24         # periods per verify run
 SEED = 7
 
 

@@ -99,7 +99,7 @@ def watch(q, bits, a, b):
 class Copy:
     """Input events of one copy: {pin: [(t50, bit)]}, per-pin slews; prepared to IQ = iq."""
 
-    def __init__(self, q, iq, data=None):
+    def __init__(self, q, iq, data=None, prep_high=0.3):
         self.q, self.ev, self.slew = q, {}, {}
         r0 = reset_state(q)
         idle = {p: 1 - a for p, a in q.asyncs}
@@ -111,7 +111,7 @@ class Copy:
         if iq != r0:
             if q.clock:
                 prep = capture(q, r0, iq)
-                self.ev[q.clock] += [(0.5, 1, FAST), (0.8, 0, FAST)]
+                self.ev[q.clock] += [(0.5, 1, FAST), (0.5 + prep_high, 0, FAST)]
             else:
                 other = q.preset if q.clear else q.clear
                 self.ev[other[0]] += [(0.4, other[1], FAST), (0.7, 1 - other[1], FAST)]
@@ -185,14 +185,17 @@ def arc_plan(q, corner, netlist, pin, slew):
         iq, b0 = sensitising(q, pin)
         b1 = {**b0, pin: 1}
         for k in range(len(LOADS)):
-            copies.append(Copy(q, iq, b0).at(pin, t1 + r / 2, 1, slew).at(pin, t2 + r / 2, 0))
+            copies.append(Copy(q, iq, b0, prep_high=2.0).at(pin, t1 + r / 2, 1, slew).at(pin, t2 + r / 2, 0))
         plan = [(t1, iq, iq, b0, b1, "rise"), (t2, iq, iq, b1, b0, "fall")]
     else:
         t1 = 3.0    # after the preparation edge has settled into the heaviest load at slow
         a = dict(q.asyncs)[pin]
         target = 0 if q.clear and pin == q.clear[0] else 1
         for k in range(len(LOADS)):
-            copies.append(Copy(q, 1 - target).at(pin, t1 + r / 2, a, slew).at(pin, t1 + h + r / 2, 1 - a))
+            # a long preparation pulse: Q is in the slave loop of our flops, and a heavily
+            # loaded Q needs the clock high until it has switched
+            copies.append(Copy(q, 1 - target, prep_high=2.0).at(pin, t1 + r / 2, a, slew)
+                          .at(pin, t1 + h + r / 2, 1 - a))
         bits = {p: 0 for p in q.data}
         plan = [(t1, 1 - target, target, bits, bits, "rise" if a else "fall")]
     meas = []
@@ -298,18 +301,22 @@ def trial(q, kind, pin, edge, rs, cs, x):
         # The pin moves from 1 - new to new, before (setup) or after (hold) the clock edge;
         # the edge must capture the value the pin has then, visibly (IQ changes).
         new = 1 if edge == "rise" else 0
+        # (side, IQ) where the pin decides the captured state; one where the capture moves
+        # IQ is timed (pushout), else (an enable that holds) a wrong capture shows as a move
+        found = []
         for side, iq0 in itertools.product(vectors(q), (0, 1)):
             before, after = {**side, pin: 1 - new}, {**side, pin: new}
             took, other = (after, before) if kind == "setup" else (before, after)
-            nq = q.next(iq0, took)
-            if nq != q.next(iq0, other) and nq != iq0:
-                break
-        else:
+            nq, alt = q.next(iq0, took), q.next(iq0, other)
+            if nq != alt:
+                found.append((nq == iq0, side, iq0, before, after, nq, alt))
+        if not found:
             raise UtError(f"{q.cell}: {pin} never decides the captured state")
+        held, side, iq0, before, after, nq, alt = min(found, key=lambda f: f[0])
         c = Copy(q, iq0, before).at(pin, TC + (-x if kind == "setup" else x), new, cs)
         c.at(clk, TC, 1, rs)   # and high until the end: no edge near TEND
-        o = watch(q, after, iq0, nq)
-        return c, clk, "rise", o, q.out(o, nq, after), True
+        o = watch(q, after, nq, alt)
+        return c, clk, "rise", o, q.out(o, nq, after), not held
     if kind in ("recovery", "removal"):
         a = dict(q.asyncs)[pin]
         v = capture(q, r0, 1 - r0)

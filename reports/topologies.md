@@ -6,6 +6,12 @@ are not in the text. Each circuit below comes from the paper's prose, transistor
 transistor counts, Table I and eqs. (1)-(4). Hand-written CDLs are in `cells/CELL/CELL.cdl`,
 models in `views/verilog/`. The proof is `tests/test_topologies.py`.
 
+**Stale figures.** The tables below were measured with the first schematic widths. The
+widths of ut_fa_hfa20t_1, ut_fa_hfa22t_1, ut_fa_hfanb26t_2 and ut_fa_mirror28t_1 changed
+for their layouts (each CDL header gives them and why); tests/test_topologies.py runs the
+current widths, on the extracted netlist for every adder in the library (mirror28t,
+hfa22t, hfanb26t), and reports/compare_kit.md has their measured figures against the kit.
+
 **Method.** Each CDL becomes X lines (`utpix.netlist.cdl_to_spice`). Diffusion areas are
 estimated by the model; there are no wires. The netlist is then checked by
 `utpix.verify.verify_logic`:
