@@ -9,7 +9,7 @@
 *          xo = 1 -> CI through N11 (gate xo) / P10 (gate xn).
 * S and CO are driven from the input pins (or the CI inverter) through one TG: no
 * restoring output stage.
-* Widths from the layout (sizing.yaml, 17 sites, macros/fa22.rb): one NMOS strip of
+* Widths from the layout (sizing.yaml, 17 sites, macros/wip/fa22.rb): one NMOS strip of
 * 0.50 (a Metal1 lane and a poly lane below it), PMOS strips of 0.63 (lanes T1 and T2
 * above them), taller under the XNOR stack P4/P5 (1.00), the xo pass devices P2/P3 (0.92)
 * the carry PMOS P10 (0.97, CI -> CO) and P9/P7 (0.97, VDD -> cin -> S). Hand-written.

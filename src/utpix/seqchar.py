@@ -114,7 +114,7 @@ class Copy:
                 self.ev[q.clock] += [(0.5, 1, FAST), (0.5 + prep_high, 0, FAST)]
             else:
                 other = q.preset if q.clear else q.clear
-                self.ev[other[0]] += [(0.4, other[1], FAST), (0.7, 1 - other[1], FAST)]
+                self.ev[other[0]] += [(0.4, other[1], FAST), (0.4 + prep_high, 1 - other[1], FAST)]
         for p in q.data:
             self.ev[p] = [(0.0, prep.get(p, 0)), (1.0, (data or {}).get(p, prep.get(p, 0)), FAST)]
         self.idle = idle

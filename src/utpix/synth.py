@@ -138,7 +138,11 @@ def write_report(name):
              "tracks (Metal1 0.42 from 0.21, Metal2 0.48 from 0, which fit both row heights), typ "
              f"Liberty (1.20 V, 25 C), ONE clock target: {clk} ns. Core sized from the synthesised area at "
              "the block's utilisation; parasitics from OpenROAD RCX; power from OpenSTA with its default "
-             "activity (inputs 0.1 toggles per clock period).", "",
+             "activity (inputs 0.1 toggles per clock period). Power reads each library's Liberty: our "
+             "internal energies by utpix.char's stated method (VDD energy minus static current and "
+             "C_load*VDD^2 of rising outputs, slightly negative where an input ramp returns charge), "
+             "the kit's by a method its Liberty does not state, so the power ratio compares "
+             "definitions as well as cells.", "",
              "| figure | utpix | sg13g2 | ratio |", "|---|---|---|---|"]
     for key, label, fmt in ROWS:
         a, b = res["utpix"], res["sg13g2"]
