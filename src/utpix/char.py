@@ -45,7 +45,6 @@ STEP = "1p"             # .tran print step
 TMAX = "1p"             # .tran maximum time step
 SETTLED = 0.01          # output within 1 % of VDD of its rail at the window's end
 CHAR = BUILD / "char"
-PEX = CHAR / "pex"
 
 
 def _ns(x):
@@ -299,8 +298,8 @@ def characterise(cells, corner_name, gds_dir=GDS, out=CHAR, log=print):
     missing = [c for c in cells if not (Path(gds_dir) / f"{c}.gds").exists()]
     if missing:
         raise UtError(f"no layout for {', '.join(missing)} in {gds_dir}: run `ut build --all` first")
-    nets = dict(zip(cells, pmap(lambda c: extract(c, out / "pex", gds_dir), cells)))
-    log(f"extracted {len(cells)} cells into {out / 'pex'}")
+    nets = dict(zip(cells, pmap(lambda c: extract(c, out / "pex" / corner_name, gds_dir), cells)))
+    log(f"extracted {len(cells)} cells into {out / 'pex' / corner_name}")
     models, jobs = {}, []
     for c in cells:
         models[c], js = plan(c, corner, nets[c], out / corner_name / c)

@@ -16,7 +16,8 @@ those states.
 three_state_enable / three_state_disable arcs from the enable pin, one deck per slew
 with the seven loads and a pull of R_PULL to the opposite rail: enable delay 50 % -> 50 %,
 transition 20-80 %; disable delay from the enable pin's 50 % until the cell's output
-current (a 0 V source in series) has fallen to 10 % of its on value VDD / R_PULL."""
+current (a 0 V source in series) has fallen to 10 % of its on value VDD / R_PULL, and
+its transition the time that current takes from 90 % to 10 %."""
 import itertools
 
 from .char import HI, LO, LOADS, REF, SLEWS, STEP, TMAX, _ns, arc_deck, arc_results
@@ -181,6 +182,8 @@ def en_deck(m, en, corner, netlist, slew):
                  f"TARG v(z{k}) VAL={b * vdd} {d}=1 TD={_ns(t1)}",
                  f".measure tran dis_d_{k} TRIG v(en{k}) VAL={vdd / 2} CROSS=1 TD={_ns(t2)} "
                  f"TARG i(VAM{k}) VAL={ion:.6e} CROSS=1 TD={_ns(t2)}",
+                 f".measure tran dis_t_{k} TRIG i(VAM{k}) VAL={9 * ion:.6e} CROSS=1 TD={_ns(t2)} "
+                 f"TARG i(VAM{k}) VAL={ion:.6e} CROSS=1 TD={_ns(t2)}",
                  f".measure tran on_{k} FIND v(z{k}) AT={_ns(t2 - 0.05)}",
                  f".measure tran qe_{k} INTEG i(VEN{k}) FROM={_ns(t1)} TO={_ns(t1 + r)}"]
     text = (f"* ut char: {m.cell} enable/disable at {slew} ns, {corner['name']}\n"
@@ -196,14 +199,14 @@ def en_values(m, corner, meas, title):
     vdd = corner["vdd"]
     got, caps = {}, []
     for k, (c, data) in enumerate(itertools.product(LOADS, (1, 0))):
-        g = {n: meas.get(f"{n}_{k}") for n in ("en_d", "en_t", "dis_d", "on", "qe")}
+        g = {n: meas.get(f"{n}_{k}") for n in ("en_d", "en_t", "dis_d", "dis_t", "on", "qe")}
         if None in g.values():
             raise UtError(f"{title}: copy {k} missing {[n for n, v in g.items() if v is None]}")
         if abs(g["on"] - data * vdd) > ON_LEVEL * vdd:
             raise UtError(f"{title}: copy {k} enabled output at {g['on']:.3f} V")
         d = "rise" if data else "fall"
         got.setdefault(("enable", d), []).append((g["en_d"] * 1e9, g["en_t"] * 1e9))
-        got.setdefault(("disable", "fall" if data else "rise"), []).append(g["dis_d"] * 1e9)
+        got.setdefault(("disable", "fall" if data else "rise"), []).append((g["dis_d"] * 1e9, g["dis_t"] * 1e9))
         caps.append(abs(g["qe"]) / vdd * 1e12)
     return got, caps
 
@@ -261,7 +264,8 @@ def liberty_data(cell, corner, netlist, work, log=print):
         te[f"{d}_transition"] = [[x[1] for x in g[("enable", d)]] for g, _ in ens]
     td = {"pin": en, "type": "three_state_disable", "sense": "positive_unate" if sense == "negative_unate" else "negative_unate"}
     for d in ("rise", "fall"):
-        td[f"cell_{d}"] = [g[("disable", d)] for g, _ in ens]
+        td[f"cell_{d}"] = [[x[0] for x in g[("disable", d)]] for g, _ in ens]
+        td[f"{d}_transition"] = [[x[1] for x in g[("disable", d)]] for g, _ in ens]
     timing += [te, td]
     for _, c in ens:
         caps[en][0].extend(c)
