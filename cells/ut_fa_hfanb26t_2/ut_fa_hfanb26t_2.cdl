@@ -7,7 +7,7 @@
 *          xo = 1 -> cin through N11 (gate xo) / P11 (gate xn).
 *   Carry: xn = 1 -> ab through N12 (gate xn) / P12 (gate xo);
 *          xo = 1 -> cb through N13 (gate xo) / P13 (gate xn).
-* Widths from the layout (sizing.yaml, 21 sites, macros/fa26.rb): one NMOS of 0.50
+* Widths from the layout (sizing.yaml, 21 sites, macros/wip/fa26.rb): one NMOS of 0.50
 * everywhere (a Metal1 lane and a poly lane below the strips); the XOR-XNOR's PMOS as in
 * ut_fa_hfa22t_1 (0.63, P4/P5 1.00, P2/P3 0.92); right of the core one PMOS height of
 * 0.92 for P7..P13 (the lane T1 above it carries cb, the CI pin pad reaches the 2.73
