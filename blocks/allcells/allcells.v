@@ -4,7 +4,7 @@
 // ut_tap and ut_fill_* are placed by the flow; ut_decap_4 is not used (see README).
 module allcells (
   input  a, b, c, d, e, clk, rn,
-  output y_q, y_t, y_hit, y_col, y_cq, y_cco, y_oai, y_and, y_or, y_nor3, y_fs, y_fc, y_inv, y_buf, y_nand, y_nor, y_aoi, y_xor, y_xnor, y_mux, y_hs, y_hc, y_x2, y_xn2, y_beh1, y_beh2, y_hi, y_lo
+  output y_q, y_t, y_hit, y_col, y_oai, y_and, y_or, y_nor3, y_fs, y_fc, y_inv, y_buf, y_nand, y_nor, y_aoi, y_xor, y_xnor, y_mux, y_hs, y_hc, y_x2, y_xn2, y_beh1, y_beh2, y_hi, y_lo
 );
   wire n1, n2, n4, nb2, nand2, nand3, nor2, q1;
 
@@ -33,9 +33,8 @@ module allcells (
   ut_or2_1   u_or2   (.A(d), .B(n1), .X(y_or));
   ut_nor3_1  u_nor3  (.A(a), .B(e), .C(nand3), .Y(y_nor3));
   ut_fa_mirror28t_1 u_fa (.A(c), .B(n2), .CI(nb2), .S(y_fs), .CO(y_fc));
-  // A column driver on an output port (EN_N from an input), and a counter bit.
+  // A column driver on an output port (EN_N from an input).
   ut_colbuf_2 u_col  (.A(n2), .EN_N(d), .Z(y_col));
-  ut_cntbit_1 u_cnt  (.CLK(clk), .EN(a), .CI(b), .RN(rn), .Q(y_cq), .CO(y_cco));
   // Sequential: a flop behind a gate, and one inferred from behaviour (dfflibmap).
   ut_dffr_1  u_dffr  (.CLK(clk), .D(nand2), .RN(rn), .Q(q1));
   reg q2;

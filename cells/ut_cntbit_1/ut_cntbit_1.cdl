@@ -27,7 +27,7 @@
 * while CLK is high Q stays 0 to the next edge; released while CLK is low the master loads d).
 * Widths as cells/ut_cntbit_1/sizing.yaml: NMOS 0.51 and PMOS 0.63 (the ut_tffr_1 row), the
 * flip-flop's inverters' PMOS 1.00, the NOR's series PMOS 1.00 (with 0.63 CO reaches only
-* 0.912 V in time at slow, the counter bit's schematic bench, now `ut verify`). Layout: macros/cntbit.rb
+* 0.912 V in time at slow, the counter bit's schematic bench, now `ut verify`). Layout: macros/wip/cntbit.rb
 * (34 sites). Hand-written.
 .SUBCKT ut_cntbit_1 CLK EN CI RN Q CO VDD VSS
 *.PININFO CLK:I EN:I CI:I RN:I Q:O CO:O VDD:B VSS:B

@@ -164,7 +164,7 @@ def arc_plan(q, corner, netlist, pin, slew):
     Returns (text, edges [(in dir, out dir, output, t, end, rising outputs)])."""
     vdd, r = corner["vdd"], ramp(slew)
     h = r + WINDOW
-    t1 = 1.2
+    t1 = 2.0        # 1 ns after the copies' data settle: setup for a gated flop's enable
     edges, copies = [], []
     if pin == q.clock:
         # rise at t1 (ramp start), window h, fall, new data, rise at t2, window h, fall
