@@ -536,11 +536,16 @@ def constraint_groups(q, p, cons):
 def state_group(q):
     """The ff (clocked) or latch (unclocked set/reset) group of the cell."""
     g = {"group": "ff" if q.clock else "latch"}
+    expr = lambda pl: pl[0] if pl[1] else f"!{pl[0]}"  # noqa: E731
     if q.clock:
         g["clocked_on"], g["next_state"] = q.clock, q.next_state
-    for name, pl in (("clear", q.clear), ("preset", q.preset)):
-        if pl:
-            g[name] = pl[0] if pl[1] else f"!{pl[0]}"
-    if q.clear and q.preset:
+    elif q.preset:
+        # A set latch: transparent to 1 while the preset is active (OpenSTA's power
+        # analysis crashes on a latch group with neither enable nor data_in).
+        g["enable"], g["data_in"] = expr(q.preset), "1"
+    if q.clear:
+        g["clear"] = expr(q.clear)
+    if q.clock and q.preset:
+        g["preset"] = expr(q.preset)
         g["clear_preset_var1"], g["clear_preset_var2"] = "L", "H"
     return g

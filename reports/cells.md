@@ -5,14 +5,19 @@ sg13g2_stdcell.lef. Row height 3.36 um (8 Metal1 tracks of 0.42 um); kit rows ar
 
 | cell | sites | width um | area um2 | transistors | kit cell | kit area um2 | area ratio |
 |---|---|---|---|---|---|---|---|
+| ut_and2_1 | 6 | 2.88 | 9.68 | 6 | sg13g2_and2_1 | 9.07 | 1.07 |
 | ut_aoi21_1 | 6 | 2.88 | 9.68 | 6 | sg13g2_a21oi_1 | 9.07 | 1.07 |
 | ut_buf_2 | 6 | 2.88 | 9.68 | 6 | sg13g2_buf_2 | 9.07 | 1.07 |
 | ut_buf_4 | 8 | 3.84 | 12.90 | 10 | sg13g2_buf_4 | 14.52 | 0.89 |
+| ut_colbuf_2 | 11 | 5.28 | 17.74 | 14 | sg13g2_ebufn_2 | 18.14 | 0.98 |
 | ut_decap_4 | 4 | 1.92 | 6.45 | 2 | sg13g2_decap_4 | 7.26 | 0.89 |
+| ut_dffr_1 | 22 | 10.56 | 35.48 | 22 | sg13g2_dfrbpq_1 | 48.99 | 0.72 |
+| ut_fa_mirror28t_1 | 19 | 9.12 | 30.64 | 28 | (none in kit) | - | - |
 | ut_fill_1 | 1 | 0.48 | 1.61 | 0 | sg13g2_fill_1 | 1.81 | 0.89 |
 | ut_fill_2 | 2 | 0.96 | 3.23 | 0 | sg13g2_fill_2 | 3.63 | 0.89 |
 | ut_fill_4 | 4 | 1.92 | 6.45 | 0 | sg13g2_fill_4 | 7.26 | 0.89 |
 | ut_ha_1 | 11 | 5.28 | 17.74 | 13 | (none in kit) | - | - |
+| ut_hitlatch_1 | 6 | 2.88 | 9.68 | 8 | sg13g2_dlhrq_1 | 27.22 | 0.36 |
 | ut_inv_1 | 3 | 1.44 | 4.84 | 2 | sg13g2_inv_1 | 5.44 | 0.89 |
 | ut_inv_2 | 4 | 1.92 | 6.45 | 4 | sg13g2_inv_2 | 7.26 | 0.89 |
 | ut_inv_4 | 6 | 2.88 | 9.68 | 8 | sg13g2_inv_4 | 10.89 | 0.89 |
@@ -20,11 +25,15 @@ sg13g2_stdcell.lef. Row height 3.36 um (8 Metal1 tracks of 0.42 um); kit rows ar
 | ut_nand2_1 | 4 | 1.92 | 6.45 | 4 | sg13g2_nand2_1 | 7.26 | 0.89 |
 | ut_nand3_1 | 6 | 2.88 | 9.68 | 6 | sg13g2_nand3_1 | 9.07 | 1.07 |
 | ut_nor2_1 | 4 | 1.92 | 6.45 | 4 | sg13g2_nor2_1 | 7.26 | 0.89 |
+| ut_nor3_1 | 6 | 2.88 | 9.68 | 6 | sg13g2_nor3_1 | 9.07 | 1.07 |
+| ut_oai21_1 | 6 | 2.88 | 9.68 | 6 | sg13g2_o21ai_1 | 9.07 | 1.07 |
+| ut_or2_1 | 6 | 2.88 | 9.68 | 6 | sg13g2_or2_1 | 9.07 | 1.07 |
 | ut_tap | 2 | 0.96 | 3.23 | 0 | (none in kit) | - | - |
+| ut_tffr_1 | 24 | 11.52 | 38.71 | 22 | sg13g2_dfrbp_1 | 52.62 | 0.74 |
 | ut_tiehi | 3 | 1.44 | 4.84 | 2 | sg13g2_tiehi | 7.26 | 0.67 |
 | ut_tielo | 3 | 1.44 | 4.84 | 2 | sg13g2_tielo | 7.26 | 0.67 |
 | ut_xnor2_1 | 7 | 3.36 | 11.29 | 7 | sg13g2_xnor2_1 | 14.52 | 0.78 |
 | ut_xor2_1 | 7 | 3.36 | 11.29 | 7 | sg13g2_xor2_1 | 14.52 | 0.78 |
 | ut_xorxnor2_1 | 9 | 4.32 | 14.52 | 12 | (none in kit) | - | - |
 
-Not laid out yet (CDL and sizing only): ut_dffr_1, ut_fa_hfa17t_1, ut_fa_hfa20t_1, ut_fa_hfa22t_1, ut_fa_hfanb26t_2, ut_fa_mirror28t_1.
+Not laid out yet (CDL and sizing only): ut_cntbit_1, ut_fa_hfa17t_1, ut_fa_hfa20t_1, ut_fa_hfa22t_1, ut_fa_hfanb26t_2.
