@@ -6,6 +6,7 @@ Python 3.12 venv, .venv-kpex, made by `make setup`).
 The subckt carries the cell's name; its pin order is read back, never assumed."""
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 from .layouts import TAP, Composer
@@ -37,11 +38,26 @@ def pair_gds(cell, out_dir, gds_dir=None):
     return comp.write(out_dir / f"{cell}_pair.gds", flat=True, name=cell)
 
 
+_locks = {}
+_locks_lock = threading.Lock()
+
+
+def _lock(d):
+    """One lock per extraction folder: parallel threads (a cell at two corners) take turns."""
+    with _locks_lock:
+        return _locks.setdefault(str(d), threading.Lock())
+
+
 def extract(cell, out_dir=PEX, gds_dir=None, engine="magic"):
     """Extract `cell` with `engine`; returns the path of its SPICE netlist."""
     if engine not in ENGINES:
         raise UtError(f"unknown extraction engine '{engine}'. Engines: {', '.join(ENGINES)}", code=2)
     d = Path(out_dir).resolve() / cell
+    with _lock(d):
+        return _extract(cell, d, gds_dir, engine)
+
+
+def _extract(cell, d, gds_dir, engine):
     d.mkdir(parents=True, exist_ok=True)
     gds = pair_gds(cell, d, gds_dir)
     out = d / f"{cell}.spice"
