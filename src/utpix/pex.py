@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .layouts import TAP, Composer
 from .runners import pmap
-from .tech import BUILD, ROOT, UtError, pdk_root
+from .tech import BUILD, GDS, ROOT, UtError, pdk_root
 
 PEX = BUILD / "pex"
 ENGINES = ("magic", "magic-rc", "kpex")
@@ -40,10 +40,12 @@ def pair_gds(cell, out_dir, gds_dir=None):
 
 _locks = {}
 _locks_lock = threading.Lock()
+_done = set()       # (folder, source GDS, its mtime, engine) extracted by this process
 
 
 def _lock(d):
-    """One lock per extraction folder: parallel threads (a cell at two corners) take turns."""
+    """One lock per extraction folder: parallel threads (a cell at two corners) take turns,
+    and the second one reuses the first one's netlist instead of rewriting it under it."""
     with _locks_lock:
         return _locks.setdefault(str(d), threading.Lock())
 
@@ -53,8 +55,15 @@ def extract(cell, out_dir=PEX, gds_dir=None, engine="magic"):
     if engine not in ENGINES:
         raise UtError(f"unknown extraction engine '{engine}'. Engines: {', '.join(ENGINES)}", code=2)
     d = Path(out_dir).resolve() / cell
+    src = Path(gds_dir or GDS) / f"{cell}.gds"
+    key = (str(d), str(src), src.stat().st_mtime_ns if src.exists() else 0, engine)
     with _lock(d):
-        return _extract(cell, d, gds_dir, engine)
+        out = d / f"{cell}.spice"
+        if key in _done and out.exists():   # this process extracted it already: one netlist
+            return out
+        out = _extract(cell, d, gds_dir, engine)
+        _done.add(key)
+        return out
 
 
 def _extract(cell, d, gds_dir, engine):
