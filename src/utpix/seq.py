@@ -18,7 +18,6 @@ extracted cell, driven through two inverters on their own supply and loaded with
 inverters per output, must match it at every check point (before each clock edge, after
 it, and before each period ends) within SWING of the rails."""
 import random
-import subprocess
 from dataclasses import dataclass
 
 from .logic import _eval, _parse, _tokens
@@ -108,7 +107,7 @@ def stimulus(q, cycles=CYCLES, period=P_SEQ, seed=SEED):
 
 def expected_seq(cell, q, events, checks, work):
     """Outputs of the Verilog model at each check time, simulated by Icarus (1 ps steps)."""
-    from .tech import ROOT
+    from .verify import icarus
     ps = lambda t: int(round(t * 1e12))  # noqa: E731
     items = [(ps(t), 0, f"{p} = {v};") for t, p, v in events]
     items += [(ps(t), 1, f'$display("{"%b" * len(q.outputs)}", {", ".join(q.outputs)});') for t in checks]
@@ -119,16 +118,8 @@ def expected_seq(cell, q, events, checks, work):
     regs = "".join(f"  reg {n};\n" for n in q.inputs)
     wires = "".join(f"  wire {n};\n" for n in q.outputs)
     conns = ", ".join(f".{n}({n})" for n in q.inputs + q.outputs)
-    tb = f"`timescale 1ps/1ps\nmodule tb;\n{regs}{wires}  {cell} dut({conns});\n  initial begin\n{body}  end\nendmodule\n"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "tb.v").write_text(tb)
-    model = ROOT / "views" / "verilog" / f"{cell}.v"
-    for cmd in (["iverilog", "-o", str(work / "tb.vvp"), str(work / "tb.v"), str(model)],
-                ["vvp", "-n", str(work / "tb.vvp")]):
-        p = subprocess.run(cmd, capture_output=True, text=True)
-        if p.returncode != 0:
-            raise UtError(f"icarus failed on {cell}: {p.stderr}")
-    rows = [l for l in p.stdout.split() if set(l) <= set("01xz") and len(l) == len(q.outputs)]
+    out = icarus(cell, "1ps/1ps", regs + wires, conns, body, work)
+    rows = [l for l in out.split() if set(l) <= set("01xz") and len(l) == len(q.outputs)]
     if len(rows) != len(checks) or any(set(r) - set("01") for r in rows):
         raise UtError(f"{cell}: the model gave {rows[:4]}... for {len(checks)} checks (x or z in a clocked sequence?)")
     return [{o: int(r[i]) for i, o in enumerate(q.outputs)} for r in rows]

@@ -102,7 +102,6 @@ class Copy:
     def __init__(self, q, iq, data=None, prep_high=0.3):
         self.q, self.ev, self.slew = q, {}, {}
         r0 = reset_state(q)
-        idle = {p: 1 - a for p, a in q.asyncs}
         for p, a in q.asyncs:
             self.ev[p] = [(0.0, a if (p, a) == (q.clear or q.preset) else 1 - a), (RELEASE, 1 - a, FAST)]
         if q.clock:
@@ -117,7 +116,6 @@ class Copy:
                 self.ev[other[0]] += [(0.4, other[1], FAST), (0.4 + prep_high, 1 - other[1], FAST)]
         for p in q.data:
             self.ev[p] = [(0.0, prep.get(p, 0)), (1.0, (data or {}).get(p, prep.get(p, 0)), FAST)]
-        self.idle = idle
 
     def at(self, pin, t, v, slew=None):
         self.ev[pin].append((t, v))

@@ -21,10 +21,11 @@ its transition the time that current takes from 90 % to 10 %."""
 import itertools
 
 from .char import HI, LO, LOADS, REF, SLEWS, STEP, TMAX, _ns, arc_deck, arc_results
-from .logic import Arc, Model, _eval, _parse, _tokens
+from .logic import Arc, Model
+from .seq import _ev
 from .spice import render, run
 from .tech import UtError, sizing
-from .verify import DRIVER, LOAD, SWING, Result, expected, ports, tour, xline
+from .verify import DRIVER, LOAD, SWING, Result, expected, ports, pwl, tour, xline
 
 P_TRI = 2e-9        # s per state in verify (the column load settles within it at slow)
 C_COLUMN = 200e-15  # F, the column line
@@ -39,10 +40,6 @@ def spec(cell):
     if not s:
         raise UtError(f"{cell}: tri-state model but no `tristate:` block in cells/{cell}/sizing.yaml")
     return s["function"], s["three_state"]
-
-
-def _ev(expr, bits):
-    return _eval(_parse(_tokens(expr)), bits)
 
 
 def bits_of(state, inputs):
@@ -71,15 +68,9 @@ def verify_tristate(cell, corner, netlist, inv, work):
         return r
     vdd, half = corner["vdd"], corner["vdd"] / 2
 
-    def pwl(values, edge=20e-12):
-        pts = [f"0 {values[0] * vdd}"]
-        for i in range(1, len(values)):
-            t = i * P_TRI
-            pts.append(f"{t:.4e} {values[i - 1] * vdd} {t + edge:.4e} {values[i] * vdd}")
-        return " ".join(pts)
-
-    sources = [(n, pwl([bits_of(s, inputs)[n] for s in states])) for n in inputs]
-    sources += [("OTHER", pwl([1 - v for _, v in want])), ("CTL", pwl([z for z, _ in want]))]
+    wave = lambda values: pwl(values, vdd, period=P_TRI)  # noqa: E731
+    sources = [(n, wave([bits_of(s, inputs)[n] for s in states])) for n in inputs]
+    sources += [("OTHER", wave([1 - v for _, v in want])), ("CTL", wave([z for z, _ in want]))]
     inst = []
     for n in inputs:
         inst.append(xline(f"d1_{n}", DRIVER, inv, {"A": f"src_{n}", "Y": f"mid_{n}", "VDD": "vddd", "VSS": "vss"}))

@@ -83,7 +83,15 @@ def expected(cell, inputs, outputs, states, work):
     steps = ""
     for s in states:
         steps += "".join(f"    {n} = {v};\n" for n, v in bits(s, inputs).items()) + show
-    tb = f"`timescale 1ns/1ps\nmodule tb;\n{regs}{wires}  {cell} dut({conns});\n  initial begin\n{steps}  end\nendmodule\n"
+    out = icarus(cell, "1ns/1ps", regs + wires, conns, steps, work)
+    lines = [l for l in out.split() if re.fullmatch(r"[01xz]+", l)]
+    return [{o: int(line[i]) if line[i] in "01" else line[i] for i, o in enumerate(outputs)} for line in lines]
+
+
+def icarus(cell, timescale, decls, conns, body, work):
+    """Run the Verilog model of `cell` under a testbench (its declarations, port
+    connections and initial-block body) with Icarus; returns the simulation's stdout."""
+    tb = f"`timescale {timescale}\nmodule tb;\n{decls}  {cell} dut({conns});\n  initial begin\n{body}  end\nendmodule\n"
     work.mkdir(parents=True, exist_ok=True)
     (work / "tb.v").write_text(tb)
     model = ROOT / "views" / "verilog" / f"{cell}.v"
@@ -91,8 +99,7 @@ def expected(cell, inputs, outputs, states, work):
         p = subprocess.run(cmd, capture_output=True, text=True)
         if p.returncode != 0:
             raise UtError(f"icarus failed on {cell}: {p.stderr}")
-    lines = [l for l in p.stdout.split() if re.fullmatch(r"[01xz]+", l)]
-    return [{o: int(line[i]) if line[i] in "01" else line[i] for i, o in enumerate(outputs)} for line in lines]
+    return p.stdout
 
 
 def xline(name, subckt, netlist, conn):
@@ -104,10 +111,10 @@ def xline(name, subckt, netlist, conn):
     return f"X{name} {' '.join(conn[p] for p in pins)} {subckt}"
 
 
-def pwl(values, vdd, edge=20e-12):
+def pwl(values, vdd, edge=20e-12, period=PERIOD):
     pts = [f"0 {values[0] * vdd}"]
     for i in range(1, len(values)):
-        t = i * PERIOD
+        t = i * period
         pts.append(f"{t:.4e} {values[i - 1] * vdd} {t + edge:.4e} {values[i] * vdd}")
     return " ".join(pts)
 
